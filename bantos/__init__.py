@@ -1,0 +1,1 @@
+"""BANTOS measurement and trim code."""

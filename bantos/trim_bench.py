@@ -1,0 +1,135 @@
+"""Trim bench: read, trim and sweep one sample."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import trim
+
+TRIM_TEMP = 27.0
+SWEEP = (-40, 125, 5)
+SAME_SAMPLE_UV = 1.0    # the two runs of one sample must read the same at code 64
+ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|no convergence")
+
+CIRCUIT = """\
+* supplies
+vvddh vddh 0 {{vdd}}
+vvddl vddl 0 {{vddl}}
+
+* power-down and trim pins through 1 kOhm
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+{trim_sources}
+
+* sensor and ADC load
+xdut vddh vddl 0 pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 vout bantos
+rload vout vout_load 2k
+cload vout_load 0 10p
+"""
+
+
+class BenchError(Exception):
+    """A simulation failed or gave no usable reading."""
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def _deck(title, code, control):
+    header, cells = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
+    sources = "\n".join(f"vt{bit} trim{bit}_drive 0 {{{(code >> bit) & 1}*vddl}}\nrt{bit} trim{bit}_drive trim{bit} 1k" for bit in range(6, -1, -1))
+    top = Path.cwd() / "cells" / "bantos.spice"
+    return (f"* {title}\n.include \"{header}\"\n.include \"{cells}\"\n.include \"{top}\"\n\n"
+            + CIRCUIT.format(trim_sources=sources)
+            + f"\n.control\nset num_threads=1\noption temp={TRIM_TEMP:g}\n{control}\n.endc\n.end\n")
+
+
+def _simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    print(f"trim: running {path.name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        found = ERROR.search(log)
+        raise BenchError(f"ngspice failed in {name}: {found[0] if found else f'exit code {done.returncode}'}; see {folder / (name + '.log')}")
+    return log
+
+
+def _value(log, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise BenchError(f"no single reading of {name} in the ngspice log")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"the reading of {name} is garbled: {found[0]!r}") from None
+
+
+def _sweep(path):
+    """[(temp, vout)] from a wrdata file."""
+    rows = []
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if words:
+            rows.append((float(words[0]), float(words[1])))
+    if len(rows) != len(range(SWEEP[0], SWEEP[1] + 1, SWEEP[2])):
+        raise BenchError(f"the temperature sweep gave {len(rows)} points")
+    return rows
+
+
+def run(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Read the output at code 64 and 27 C
+    log = _simulate(folder, "read", _deck("trim bench: reading at code 64", trim.MIDSCALE, "op\nlet vout_read = v(vout)\nprint vout_read"))
+    untrimmed = _value(log, "vout_read")
+    print(f"vout_untrimmed = {untrimmed:.6f}", flush=True)
+
+    # Choose the code; a core that never started fails here
+    code = trim.code_for(untrimmed, TRIM_TEMP)
+    print(f"code = {code}", flush=True)
+
+    # Read again at code 64, apply the code, read, and sweep temperature
+    control = "\n".join([
+        "op", "let vout_check = v(vout)", "print vout_check",
+        *(f"alter vt{bit} dc = {((code >> bit) & 1) * float(os.environ.get('SIGNOFF_VDDL', '1.8')):g}" for bit in range(7)),
+        "op", "let vout_trimmed = v(vout)", "print vout_trimmed",
+        f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", "wrdata sweep.txt v(vout)",
+    ])
+    log = _simulate(folder, "sweep", _deck(f"trim bench: code {code} and temperature sweep", trim.MIDSCALE, control))
+    check = _value(log, "vout_check")
+    if abs(check - untrimmed) > SAME_SAMPLE_UV * 1e-6:
+        raise BenchError(f"the second run read {check:.7f} V at code 64, the first {untrimmed:.7f} V: not the same sample")
+    trimmed = _value(log, "vout_trimmed")
+    landing = abs(trimmed - trim.ideal(TRIM_TEMP)) * 1e3
+    print(f"vout_trimmed = {trimmed:.6f}")
+    print(f"landing_mv = {landing:.4f}")
+
+    # Error against the ideal line
+    errors = [(temp, (vout - trim.ideal(temp)) / trim.SLOPE) for temp, vout in _sweep(folder / "sweep.txt")]
+    for temp, error in errors:
+        print(f"trim: {temp:6.1f} C  error {error:+.3f} C")
+    worst = max(errors, key=lambda pair: abs(pair[1]))
+    print(f"error_c = {abs(worst[1]):.4f}")
+    print(f"trim: worst error {worst[1]:+.3f} C at {worst[0]:g} C with code {code}")
+
+
+def main():
+    try:
+        run(Path(_environment("SIGNOFF_DIR")))
+    except (BenchError, trim.TrimError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"Error: trim bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

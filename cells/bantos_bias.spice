@@ -1,0 +1,80 @@
+* BANTOS bias current reference
+.subckt bantos_bias vddh vss vnbias vpbias vpcas pdn pdn_b pdp pdp_b vbp vbn
+
+* PMOS pair, three unit devices each
+xpdiode1 vbp vbp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpdiode2 vbp vbp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpdiode3 vbp vbp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpmirror1 mirror vbp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpmirror2 mirror vbp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpmirror3 mirror vbp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* mirror branch cascodes
+* The upper cascode at vpbias is off against the tied mirror node in power-down.
+xpcasup middle vpbias mirror mirror sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpcaslow left vpcas middle middle sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xncasl left vnbias vbn vbn sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* diode branch cascodes
+* The upper cascode sits at 0.75 VDDH, so that on wake-up it holds its source near 2 V while vbp is still at vddh.
+xncastop vbp level upper upper sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xncasr upper vnbias right right sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* NMOS pair, 3 to 12 unit devices
+xndiode1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndiode2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndiode3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnwide1 right vbn degen vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnwide2 right vbn degen vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnwide3 right vbn degen vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrdegen degen vss vss sky130_fd_pr__res_high_po w=0.69 l=53
+
+* cascode level at 0.75 VDDH
+* Four matched diodes split vddh to vpbias, so the level does not depend on their current.
+xlevel1 vddh vddh step1 step1 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlevel2 step1 step1 level level sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlevel3 level level step3 step3 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlevel4 step3 step3 vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclevel1 vddh level sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xclevel2 level vpbias sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* start-up sense, gated off by pdp
+xsupply supa pdp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsucas sumid vpcas supa supa sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsuncas sumid vnbias senseh senseh sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Drop about 0.3 V across 1.6 MOhm while running, so that the cascodes never span the whole stack.
+xrsense0 senseh sensedrop1 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense1 sensedrop1 sensedrop2 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense2 sensedrop2 sensedrop3 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense3 sensedrop3 sensedrop4 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense4 sensedrop4 sensedrop5 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense5 sensedrop5 sensedrop6 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense6 sensedrop6 sensedrop7 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense7 sensedrop7 sensedrop8 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense8 sensedrop8 sensedrop9 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense9 sensedrop9 sensedrop10 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense10 sensedrop10 sensedrop11 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense11 sensedrop11 sensedrop12 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense12 sensedrop12 sensedrop13 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense13 sensedrop13 sensedrop14 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense14 sensedrop14 sensedrop15 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense15 sensedrop15 sense vss sky130_fd_pr__res_high_po w=0.69 l=211
+xsusense1 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsusense2 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsuoff sense pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* start-up kick, into vbn and the diode branch
+xsuinject sense sense vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsukick right sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down clamps
+xclampp vbp pdp_b vddh vddh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The vbn clamp is weak, so that vbn decays after the PMOS side has been clamped.
+xclampn vbn pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* power-down ties
+xtiemirror mirror pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtiesupa supa pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtieright right pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+.ends bantos_bias

@@ -1,0 +1,89 @@
+"""Stress post-processor tests."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bantos import netlist, raw, stress
+
+CASES = Path(__file__).parent / "cases"
+
+
+def figures(output):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
+
+
+def run(*args, tmp_path):
+    return subprocess.run([sys.executable, "-m", "bantos.stress", *map(str, args), "--table", str(tmp_path / "table.csv")],
+                          capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+
+
+def test_flattens_hierarchy():
+    devices = {device.name: device for device in netlist.devices(CASES / "stress_pair.sp")}
+    assert set(devices) == {"x1.xn1", "x1.xp1"}
+    assert (devices["x1.xp1"].drain, devices["x1.xp1"].gate, devices["x1.xp1"].source, devices["x1.xp1"].body) == ("n3", "n2", "n1", "n1")
+    assert devices["x1.xn1"].kind == "nfet" and devices["x1.xn1"].source == "0"
+
+
+def test_pfet_worst_at_last_point(tmp_path):
+    done = run(CASES / "stress_pair.sp", CASES / "stress_pfet_worst.raw", tmp_path=tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["worst_v"] == pytest.approx(2.1)
+    assert found["worst_gd"] == pytest.approx(2.1)
+    assert found["worst_gs"] == pytest.approx(1.9)
+    assert found["worst_ds"] == pytest.approx(1.8)
+    assert found["worst_sb"] == pytest.approx(0.0)
+    assert "x1.xp1" in done.stdout and "2.000 us" in done.stdout
+    assert (tmp_path / "table.csv").read_text().split("\n")[1].startswith("x1.xp1,pfet,2.1000")
+
+
+def test_nfet_worst_at_first_point(tmp_path):
+    done = run(CASES / "stress_pair.sp", CASES / "stress_nfet_worst.raw", tmp_path=tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["worst_v"] == pytest.approx(2.4)
+    assert found["worst_gd"] == pytest.approx(1.8)
+    assert "x1.xn1" in done.stdout and "0.000 us" in done.stdout
+
+
+def test_worst_over_plots_in_both_orders(tmp_path):
+    for order in ((CASES / "stress_pfet_worst.raw", CASES / "stress_nfet_worst.raw"),
+                  (CASES / "stress_nfet_worst.raw", CASES / "stress_pfet_worst.raw")):
+        done = run(CASES / "stress_pair.sp", *order, tmp_path=tmp_path)
+        assert figures(done.stdout)["worst_v"] == pytest.approx(2.4)
+        assert figures(done.stdout)["worst_gd"] == pytest.approx(2.1)
+
+
+@pytest.mark.parametrize("netlist_file, raw_file", [
+    ("absent.sp", "stress_pfet_worst.raw"),
+    ("stress_pair.sp", "absent.raw"),
+    ("stress_pair.sp", "stress_garbled.raw"),
+    ("stress_no_device.sp", "stress_pfet_worst.raw"),
+    ("stress_pair.sp", "loop_two_pole.sp"),
+])
+def test_missing_or_garbled_input_fails(tmp_path, netlist_file, raw_file):
+    done = run(CASES / netlist_file, CASES / raw_file, tmp_path=tmp_path)
+    assert done.returncode != 0
+    assert "worst_v" not in done.stdout
+
+
+def test_missing_node_fails(tmp_path):
+    text = (CASES / "stress_pfet_worst.raw").read_text().replace("v(n3)", "v(other)")
+    (tmp_path / "other.raw").write_text(text)
+    with pytest.raises(stress.StressError):
+        stress.worst(netlist.devices(CASES / "stress_pair.sp"), raw.read(tmp_path / "other.raw"))
+
+
+def test_binary_raw_matches_ascii(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nv1 a 0 pwl(0 0 1u 2)\nr1 a b 1k\nr2 b 0 3k\n.control\ntran 10n 1u\nwrite divider.raw\n"
+                    "set filetype=ascii\nwrite divider_ascii.raw\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, check=True)
+    binary, ascii = raw.read(tmp_path / "divider.raw")[0], raw.read(tmp_path / "divider_ascii.raw")[0]
+    assert binary.points == ascii.points > 10
+    assert binary["v(b)"][-1] == pytest.approx(1.5)
+    assert ascii["v(b)"][-1] == pytest.approx(1.5)
