@@ -8,7 +8,7 @@ SLOPE = 6.0e-3          # V/K at the output
 KELVIN = 273.15
 MIDSCALE = 64
 CODES = range(128)
-STEP = 0.00126          # relative output change per code, from the trim chain's design
+STEP = 0.0012446       # relative output change per code: Ru/R2(64) of the trim chain
 STARTED = 0.10          # an untrimmed output further than this from the ideal line means the core never started
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import trim
 
 TRIM_TEMP = 27.0
-SWEEP = (-40, 125, 5)
+TEMPERATURES = range(-40, 126, 15)
 SAME_SAMPLE_UV = 1.0    # the two runs of one sample must read the same at code 64
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|no convergence")
 
@@ -73,16 +73,16 @@ def _value(log, name):
         raise BenchError(f"the reading of {name} is garbled: {found[0]!r}") from None
 
 
-def _sweep(path):
-    """[(temp, vout)] from a wrdata file."""
-    rows = []
-    for line in Path(path).read_text().split("\n"):
-        words = line.split()
-        if words:
-            rows.append((float(words[0]), float(words[1])))
-    if len(rows) != len(range(SWEEP[0], SWEEP[1] + 1, SWEEP[2])):
-        raise BenchError(f"the temperature sweep gave {len(rows)} points")
-    return rows
+def _sweep(log):
+    """[(temp, vout)] from the log of the temperature loop."""
+    rows = re.findall(r"(?m)^sweep_temp (\S+)\s*\nvout_at\s*=\s*(\S+)\s*$", log)
+    temperatures = [float(temp) for temp, _ in rows]
+    if temperatures != [float(temp) for temp in TEMPERATURES]:
+        raise BenchError(f"the temperature loop gave {len(rows)} of {len(TEMPERATURES)} points")
+    try:
+        return [(float(temp), float(vout)) for temp, vout in rows]
+    except ValueError:
+        raise BenchError("a reading of the temperature loop is garbled") from None
 
 
 def run(folder):
@@ -102,7 +102,9 @@ def run(folder):
         "op", "let vout_check = v(vout)", "print vout_check",
         *(f"alter vt{bit} dc = {((code >> bit) & 1) * float(os.environ.get('SIGNOFF_VDDL', '1.8')):g}" for bit in range(7)),
         "op", "let vout_trimmed = v(vout)", "print vout_trimmed",
-        f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", "wrdata sweep.txt v(vout)",
+        # A fresh operating point at each temperature: continuation from the last one can jump to another solution
+        f"foreach celsius {' '.join(str(temp) for temp in TEMPERATURES)}",
+        "option temp=$celsius", "op", "let vout_at = v(vout)", 'echo "sweep_temp $celsius"', "print vout_at", "end",
     ])
     log = _simulate(folder, "sweep", _deck(f"trim bench: code {code} and temperature sweep", trim.MIDSCALE, control))
     check = _value(log, "vout_check")
@@ -114,12 +116,15 @@ def run(folder):
     print(f"landing_mv = {landing:.4f}")
 
     # Error against the ideal line
-    errors = [(temp, (vout - trim.ideal(temp)) / trim.SLOPE) for temp, vout in _sweep(folder / "sweep.txt")]
+    errors = [(temp, (vout - trim.ideal(temp)) / trim.SLOPE) for temp, vout in _sweep(log)]
     for temp, error in errors:
         print(f"trim: {temp:6.1f} C  error {error:+.3f} C")
     worst = max(errors, key=lambda pair: abs(pair[1]))
     print(f"error_c = {abs(worst[1]):.4f}")
     print(f"trim: worst error {worst[1]:+.3f} C at {worst[0]:g} C with code {code}")
+    fallbacks = log.count("Transient op finished")
+    if fallbacks:
+        print(f"trim: {fallbacks} operating points of the sweep run converged only by ngspice's transient fallback")
 
 
 def main():

@@ -3,7 +3,9 @@
 
 * tail, 6 uA
 Xtail t1 vbp vddh vddh sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-Xtailp t2 vpbias t1 t1 sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Gate the first tail protection device at vpcas, so that t1 stays within 1.95 V of t2
+* while t2 is still low at wake-up.
+Xtailp t2 vpcas t1 t1 sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * The second protection device follows inm, so t2 stays a threshold above the inputs
 * while cs is held low in power-down or during the ramp.
 Xtailq cs inm t2 t2 sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -42,16 +44,26 @@ Xcasr pr vcn fr vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 Xsinkl fl pl vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xsinkr fr pl vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* fold clamps
+* On the ramp the tail can reach cs before the mirror conducts, and the pair would
+* then lift the folds to cs (2.05 V at ss, -40 C). The clamps hold them near |Vthp|.
+Xfoldcl vss vss fl fl sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfoldcr vss vss fr fr sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * cascode gate bias
 Xvcns xv vbp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xvcnp mv vpcas xv xv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xvcnl vcn vss mv mv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Hold xv near its last level while vcn is clamped, as for the ptat branch drains.
-Xcxv xv vddh sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Xvcnd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compensation, about 2 pF to vddh beside the branch gates
 Xcomp vg vddh sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* hold capacitors
+* Hold xv, t1 and xl near their tied level after wake-up until their sources conduct.
+Xcxv xv vddh sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xct1 t1 vddh sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xcxl xl vddh sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * power-down clamps
 Xclampg vg pdp_b vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,9 +78,10 @@ Xcsprot cs vnbias csb csb sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 Xcsclamp csb pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down ties
-* xr and xv stay untied, because their cascodes conduct toward the clamped vg and vcn.
+* xr stays untied, because its cascode conducts toward the clamped vg.
 Xtiet1 t1 pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtiexl xl pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtiexv xv pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtiepr pr pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bantos_core_amp

@@ -9,7 +9,7 @@ xpin pdb pdslow vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.14
 xnin pdb pdslow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * force power-down while vddl is low
-* The vddl pull-down is long so that vddl must reach about one NMOS threshold plus margin.
+* The long vddl device moves the release point up to about 0.65 to 0.9 V of vddl.
 xpgood pwrdn vddl vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsel pwrdn pdb vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnsel pwrdn pdb nand vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,6 +39,8 @@ xcfloor floor vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xsink2 sink sink vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * latch, high side in power-down
+* Each pull path reaches the latch through an NMOS gated at 0.875 VDDH and a PMOS floor gated from the
+* replica, so that no PMOS gated below vpbias ever sees the high latch node.
 xlatchp hp hr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdp hp hr vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtransp hp gate floorp floorp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

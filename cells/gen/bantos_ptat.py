@@ -66,8 +66,10 @@ def main():
     lines.append(mos("MSD", "vg", "vg", "su0", "su0", NFET, 2, 1))
     lines.append(mos("MSE", "su0", "su0", "su1", "su1", NFET, 2, 1))
     lines.append(mos("MSP", "su1", "vnbias", "su2", "su2", NFET, 2, 1))
-    lines.append(mos("MSW", "su2", "pdn_b", "su3", "vss", NFET, 2, 1))
+    lines.append(mos("MSW", "su2", "pdn_b", "su3", "vss", NFET, 0.42, 1, "slow enough for su1 to follow su2 at wake-up"))
     lines.append(mos("MSS", "su3", "vpcas", "vptat", "vss", NFET, 2, 2, "off once vptat nears vpcas"))
+    lines.append("* The capacitor moves su1 with su2 when the switch closes at wake-up.")
+    lines.append("XCSU su1 su2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8")
     lines.append(mos("MST", "su2", "pdn_b", "vnbias", "vnbias", PFET, 0.42, 2))
     lines.append("")
     # catch va and vb near -0.5 V, because the input pair couples them down at power-down
