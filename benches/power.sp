@@ -43,21 +43,34 @@ let idd_pd_ua = -idd_down*1e6
 print idd_ua idd_pd_ua
 
 * start-up after the ramp, to within 3 mV (0.5 C) of the running output
+* An output outside 1.25 to 2.6 V, beyond any trim code, means that the core never started, so no figure is printed.
 meas tran vout_run avg v(vout) from=38u to=40u
 let settle_run = abs(v(vout) - vout_run)
+let start_done = -1
 meas tran start_done when settle_run=3m fall=last from=0 to=40u
 let startup_us = (start_done - 10u)*1e6
 if startup_us < 0
   let startup_us = 0
 end
-print vout_run startup_us
+print vout_run
+if (vout_run > 1.25) & (vout_run < 2.6) & (start_done > 0)
+  print startup_us
+else
+  echo "power: the output never reached the sensor's range, so start-up has no figure"
+end
 
-* wake-up at 70 us, to within 3 mV of the output at the end
+* wake-up at 70 us, back to within 3 mV of the output before power-down
 meas tran vout_woken avg v(vout) from=108u to=110u
-let settle_wake = abs(v(vout) - vout_woken)
+let settle_wake = abs(v(vout) - vout_run)
+let wake_done = -1
 meas tran wake_done when settle_wake=3m fall=last from=70u to=110u
 let wake_us = (wake_done - 70u)*1e6
-print vout_woken wake_us
+print vout_woken
+if (abs(vout_woken - vout_run) < 3m) & (vout_run > 1.25) & (vout_run < 2.6) & (wake_done > 0)
+  print wake_us
+else
+  echo "power: the output did not return to its running value, so wake-up has no figure"
+end
 
 * taps against their ratios, running, powered down and during the ramp
 let dev_half = xdut.vnbias - 0.5*vddh

@@ -41,12 +41,12 @@ xclevel2 level vpbias sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * start-up sense, switched off by pdp
 * A small switch takes the pdp edge, so that it does not couple through the long source device.
 xsuswitch supsw pdp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsupply supa vpbias supsw supsw sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsupply supa vpbias supsw vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Absorb the channel charge of the long source device when it turns on.
 xcsupply vddh supa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xsucas sumid vpcas supa supa sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsucas sumid vpcas supa supa sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsuncas sumid vnbias senseh senseh sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Drop a few tenths of a volt across 2.4 MOhm while running, so that the cascodes never span the whole stack.
+* Drop a few tenths of a volt across 1.6 MOhm while running, so that the cascodes never span the whole stack.
 xrsense0 senseh sensedrop1 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense1 sensedrop1 sensedrop2 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense2 sensedrop2 sensedrop3 vss sky130_fd_pr__res_high_po w=0.69 l=211
@@ -62,15 +62,7 @@ xrsense11 sensedrop11 sensedrop12 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense12 sensedrop12 sensedrop13 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense13 sensedrop13 sensedrop14 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense14 sensedrop14 sensedrop15 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrsense15 sensedrop15 sensedrop16 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrsense16 sensedrop16 sensedrop17 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrsense17 sensedrop17 sensedrop18 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrsense18 sensedrop18 sensedrop19 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrsense19 sensedrop19 sensedrop20 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrsense20 sensedrop20 sensedrop21 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrsense21 sensedrop21 sensedrop22 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrsense22 sensedrop22 sensedrop23 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrsense23 sensedrop23 sense vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense15 sensedrop15 sense vss sky130_fd_pr__res_high_po w=0.69 l=211
 xsusense1 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsusense2 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsuoff sense pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -87,6 +79,7 @@ xclampn vbn pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1
 * power-down ties
 xtiemirror mirror pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtiesupa supsw pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtiesource supa pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtieright right pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends bantos_bias

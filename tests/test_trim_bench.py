@@ -1,0 +1,40 @@
+"""Trim bench log-reading tests."""
+
+import pytest
+
+from bantos import trim_bench
+from bantos.trim_bench import BenchError, TEMPERATURES
+
+
+def sweep_log(values):
+    return "".join(f"Note: op\nsweep_temp {temp}\nvout_at = {value}\n" for temp, value in values)
+
+
+def test_reads_one_value():
+    assert trim_bench._value("x\nvout_read = 1.8261604619e+00\n", "vout_read") == pytest.approx(1.8261604619)
+
+
+@pytest.mark.parametrize("log", ["", "vout_read = 1.8\nvout_read = 1.9\n", "vout_read = 1.8x\n", "vout_reading = 1.8\n"])
+def test_missing_repeated_or_garbled_value_fails(log):
+    with pytest.raises(BenchError):
+        trim_bench._value(log, "vout_read")
+
+
+def test_reads_the_sweep_in_order():
+    values = [(temp, 1.4 + 0.006 * (temp + 40)) for temp in TEMPERATURES]
+    rows = trim_bench._sweep(sweep_log(values))
+    assert rows[0] == (-40.0, pytest.approx(1.4))
+    assert rows[-1][0] == 125.0 and rows[-1][1] == pytest.approx(1.4 + 0.006 * 165)
+
+
+def test_short_or_garbled_sweep_fails():
+    values = [(temp, 1.8) for temp in TEMPERATURES]
+    with pytest.raises(BenchError):
+        trim_bench._sweep(sweep_log(values[:-1]))
+    with pytest.raises(BenchError):
+        trim_bench._sweep(sweep_log(values).replace("vout_at = 1.8\n", "vout_at = nope\n", 1))
+
+
+def test_needs_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert trim_bench.main() == 1
