@@ -3,7 +3,10 @@
 
 * Mirror locally from 4 uA taken on vbn, and leave vbp unused. The 1 uA line of vbp
 * would need about 15 us to swing the 13 pF of a 50 uA mirror at L = 4 on wake-up.
-xref refcas vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref refcas vbn refpd vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Open the reference with pdn_b at the power-down edge, ahead of the vbn and mirror
+* clamps.
+xrefrun refpd pdn_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefcas refhigh vnbias refcas refcas sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsteadyref refcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -14,18 +17,20 @@ xdiode mirrorp mirrorp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32
 
 * tail, 10 uA, 2.5 diodes
 xtail tail mirrorp vddh vddh sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xtailcas pair vpbias tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Gate the tail cascode at pdp, vpbias while running, so that the tail stops with
+* the pdp edge that ties the pair, not microseconds later with the mirror clamp.
+xtailcas pair pdp tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xsteadytail vddh tail sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * input pair in its own n-well, 80 um2 each
 xinp drain_inp inp pair pair sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinm drain_inm inm pair pair sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* Gate the pair cascodes at pdn, which is vss while running. They hold the pair drains
-* a threshold above the load lines, which start from their clamps, and they open the
-* tied pair from the clamped lines in power-down.
-xinpcas miller pdn drain_inp drain_inp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xinmcas mirror pdn drain_inm drain_inm sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Gate the pair cascodes at casgate, a slow copy of pdn that is vss while running. They
+* hold the pair drains a threshold above the load lines, which start from their
+* clamps, and they open the tied pair from the clamped lines in power-down.
+xinpcas miller casgate drain_inp drain_inp sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xinmcas mirror casgate drain_inm drain_inm sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * mirror load, current density of the pull-down
 xload mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -99,7 +104,22 @@ xclampmirror mirror pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 * of the cascode gate, nearer the running level, so no charge is thrown into a tap.
 * Their capacitors (xsteady) keep wake-up edges from coupling them past 1.95 V.
 xtiepair pair pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtieinp drain_inp pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtieinm drain_inm pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtieinp drain_inp tiegate vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtieinm drain_inm tiegate vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pair cascode gate, vnbias in power-down
+* Both edges are slow. At the power-down edge the cascodes close over about 0.2 us,
+* after pdp has stopped the tail. At wake-up they open over about 1 us, after pdp has
+* released the pair tie, so that the pair cannot empty vpbias into the loads.
+xcasgaterun casgate pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcasgateon casgate pdn_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* drain tie gate, the inverse of casgate
+xtiegatep tiegate casgate vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtiegaten tiegate casgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Keep the pull-down off and the load lines at vss until the cascodes open.
+xwaitmiller miller casgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwaitmirror mirror casgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bantos_buffer

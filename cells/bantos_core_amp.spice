@@ -61,12 +61,14 @@ Xcomp vg vddh sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * hold capacitors
 * Hold xv, t1 and xl near their tied level after wake-up until their sources conduct.
-Xcxv xv vddh sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-Xct1 t1 vddh sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-Xcxl xl vddh sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* They go to vpbias, so that each tie discharges its own capacitor at the power-down
+* edge and the tap sees no net charge.
+Xcxv xv vpbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xct1 t1 vpbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xcxl xl vpbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * power-down clamps
-Xclampg vg pdp_b vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclampg vg pdp_b vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xclampm pl pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xclampc vcn pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -15,13 +15,75 @@ xpsel pwrdn pdb vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xnsel pwrdn pdb nand vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngood nand vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* sequencing, about 0.7 us each way
+* Clamps act before ties on entry and ties release before clamps on wake-up, so that no branch still
+* carrying current is tied into a tap. Each delay is an inverter with a resistor in one leg, so that
+* no logic stack leaves a floating series node.
+* Split each delay capacitor between vss and vddh, so that the node follows the ramp at half of VDDH
+* and draws no charge from vnbias.
+
+* clamp delay, fast entry and slow release
+xpclampdly clampsrc pwrdn vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrclampdly1 clampsrc clampdly1 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly2 clampdly1 clampdly2 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly3 clampdly2 clampdly3 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly4 clampdly3 clampdly4 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly5 clampdly4 clampdly5 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly6 clampdly5 clampdly6 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly7 clampdly6 clampdly7 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly8 clampdly7 clampdly8 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly9 clampdly8 clampdly9 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly10 clampdly9 clampdly10 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly11 clampdly10 clampdly11 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly12 clampdly11 clampdly12 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly13 clampdly12 clampdly13 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly14 clampdly13 clampdly14 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly15 clampdly14 clampdly15 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrclampdly16 clampdly15 clampslow vss sky130_fd_pr__res_high_po w=0.69 l=211
+xnclampdly clampslow pwrdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcclamplow clampslow vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcclamphigh vddh clampslow sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+* Long devices keep the crossover current of the slow edge small, because it comes from vnbias.
+xpclampin clamp clampslow vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnclampin clamp clampslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpclampb clampb clamp vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnclampb clampb clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpclampout clampk clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnclampout clampk clampb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tie delay, slow entry and fast release
+xptiedly tieslow pwrdn vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtiedly1 tieslow tiedly1 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly2 tiedly1 tiedly2 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly3 tiedly2 tiedly3 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly4 tiedly3 tiedly4 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly5 tiedly4 tiedly5 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly6 tiedly5 tiedly6 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly7 tiedly6 tiedly7 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly8 tiedly7 tiedly8 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly9 tiedly8 tiedly9 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly10 tiedly9 tiedly10 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly11 tiedly10 tiedly11 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly12 tiedly11 tiedly12 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly13 tiedly12 tiedly13 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly14 tiedly13 tiedly14 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly15 tiedly14 tiedly15 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly16 tiedly15 tiesink vss sky130_fd_pr__res_high_po w=0.69 l=211
+xntiedly tiesink pwrdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctielow tieslow vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xctiehigh vddh tieslow sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xptiein tie tieslow vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xntiein tie tieslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptieb tieb tie vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntieb tieb tie vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptieout tiek tieb vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntieout tiek tieb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * NMOS domain drivers
-xprun run pwrdn vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnrun run pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xppdn pdn run vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnpdn pdn run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppdnb pdn_b pdn vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnpdnb pdn_b pdn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppdn pdn clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpdn pdn clampb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppdnb pdn_b tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpdnb pdn_b tiek vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * transfer gate level, three quarters of the way from vpbias to vddh
 * Four matched diodes split vddh to vpbias, so the level does not depend on their current.
@@ -38,30 +100,51 @@ xsink1 floor floor sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145
 xcfloor floor vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xsink2 sink sink vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* latch, high side in power-down
-* Each pull path reaches the latch through an NMOS gated at 0.875 VDDH and a PMOS floor gated from the
-* replica, so that no PMOS gated below vpbias ever sees the high latch node.
-xlatchp hp hr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xholdp hp hr vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtransp hp gate floorp floorp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfloorp casp floor floorp floorp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcasp casp vnbias inp inp sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinp inp pdn_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtiep inp pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* tie latch, pdp
+* The enable edges are coupled into both latch nodes, about 1.2 V each way, so the latch flips at
+* once even at ss, -40 C, 3.0 V, where the cross-coupled devices have only 0.25 V of overdrive.
+* The floor paths hold the state and define it in a DC operating point.
+xlatchtp tiehp tiehr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdtp tiehp tiehr vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkicktp tiehp tiek sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xtranstp tiehp gate tiefp tiefp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfloortp tiecp floor tiefp tiefp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcastp tiecp vnbias tieip tieip sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xintp tieip tieb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtietp tieip tieb vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* latch, high side while running
-xlatchr hr hp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xholdr hr hp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtransr hr gate floorr floorr sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfloorr casr floor floorr floorr sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcasr casr vnbias inr inr sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinr inr pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtier inr pdn vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlatchtr tiehr tiehp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdtr tiehr tiehp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkicktr tiehr tieb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xtranstr tiehr gate tiefr tiefr sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfloortr tiecr floor tiefr tiefr sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcastr tiecr vnbias tieir tieir sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xintr tieir tiek vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtietr tieir tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* clamp latch, pdp_b
+xlatchcp clamphp clamphr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdcp clamphp clamphr vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkickcp clamphp clampk sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xtranscp clamphp gate clampfp clampfp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfloorcp clampcp floor clampfp clampfp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascp clampcp vnbias clampip clampip sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xincp clampip clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtiecp clampip clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+xlatchcr clamphr clamphp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdcr clamphr clamphp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkickcr clamphr clampb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xtranscr clamphr gate clampfr clampfr sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfloorcr clampcr floor clampfr clampfr sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascr clampcr vnbias clampir clampir sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xincr clampir clampk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtiecr clampir clampk vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PMOS domain drivers
-xppdp pdp hr vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnpdp pdp hr vpbias vpbias sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppdpb pdp_b hp vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnpdpb pdp_b hp vpbias vpbias sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppdp pdp tiehr vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpdp pdp tiehr vpbias vpbias sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppdpb pdp_b clamphp vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpdpb pdp_b clamphp vpbias vpbias sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bantos_pd_shift

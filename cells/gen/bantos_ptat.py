@@ -53,11 +53,18 @@ def main():
         lines.append(mos(f"MP{branch}", f"mid{branch}", "vpcas", f"drn{branch}", f"drn{branch}", PFET, 10, 2))
         lines.append(mos(f"ML{branch}", out, "vss", f"mid{branch}", f"mid{branch}", PFET, 10, 2,
                          "keeps MP off a grounded output at wake-up" if branch == 1 else ""))
-        lines.append(mos(f"MT{branch}", f"drn{branch}", "pdp", "vpbias", "vpbias", NFET, 0.42, 2))
         if branch == 1:
-            lines.append("* The capacitor keeps the drain near its last level while the branch is off, so the")
+            lines.append("* Tie through a second device gated by vg, so that the tie conducts only once vg")
+            lines.append("* has turned the branch off. At the power-down edge pdp can lead the vg clamp by")
+            lines.append("* microseconds, and the branch current would otherwise run into vpbias.")
+        lines.append(mos(f"MT{branch}", f"drn{branch}", "pdp", f"tie{branch}", f"tie{branch}", NFET, 0.42, 2))
+        lines.append(mos(f"MV{branch}", f"tie{branch}", "vg", "vpbias", "vpbias", NFET, 0.42, 2))
+        if branch == 1:
+            lines.append("* The capacitor keeps the drain near its tied level while the branch is off, so the")
             lines.append("* branch device stays under 1.95 V until vg comes down at wake-up and power-up.")
-        lines.append(f"XC{branch} drn{branch} vddh sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
+            lines.append("* It goes to vpbias, not vddh, so that the tie discharges it locally at the")
+            lines.append("* power-down edge instead of throwing its charge into the tap.")
+        lines.append(f"XC{branch} drn{branch} vpbias sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
         lines.append("")
 
     # pull vg down through a level-shifted stack while vptat is low
