@@ -87,3 +87,34 @@ def test_binary_raw_matches_ascii(tmp_path):
     assert binary.points == ascii.points > 10
     assert binary["v(b)"][-1] == pytest.approx(1.5)
     assert ascii["v(b)"][-1] == pytest.approx(1.5)
+
+
+def test_phase_windows_pick_their_own_worst(tmp_path):
+    done = run(CASES / "stress_pair.sp", CASES / "stress_pfet_worst.raw", "--phase", "early=0.5:1.5",
+               "--phase", "late=1.5:2.5", tmp_path=tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["worst_v_early"] == pytest.approx(1.9)
+    assert found["worst_v_late"] == pytest.approx(2.1)
+    assert found["worst_v"] == pytest.approx(2.1)
+    assert "worst_v_early from x1.xn1" in done.stdout
+
+
+def test_phase_over_operating_points_only(tmp_path):
+    text = (CASES / "stress_nfet_worst.raw").read_text()
+    op = re.sub(r"(?m)^Plotname: .*$", "Plotname: Operating Point", text)
+    op = op.replace("\ttime\ttime", "\tv(n0)\tvoltage")
+    (tmp_path / "op.raw").write_text(op)
+    done = run(CASES / "stress_pair.sp", CASES / "stress_pfet_worst.raw", tmp_path / "op.raw", "--phase", "dc=op",
+               tmp_path=tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["worst_v_dc"] == pytest.approx(2.4)
+    assert found["worst_v"] == pytest.approx(2.4)
+
+
+@pytest.mark.parametrize("phase", ["early=3:4", "late=2:1", "late=a:b", "=0:1", "dc=op"])
+def test_empty_or_garbled_phase_fails(tmp_path, phase):
+    done = run(CASES / "stress_pair.sp", CASES / "stress_pfet_worst.raw", "--phase", phase, tmp_path=tmp_path)
+    assert done.returncode != 0
+    assert "worst_v_" not in done.stdout
