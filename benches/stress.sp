@@ -37,10 +37,18 @@ tran 20n 300u 0 50n
 write stress_tran.raw
 
 * operating points at full VDDH, running and powered down
+* Hold VDDH and pd at their DC levels from time zero too, because a transient fallback of op starts
+* from each waveform's first value and would otherwise find VDDH at 0 V.
+let last = length(time) - 1
+let supply_level = v(vddh)[last]
+let low_level = v(vddl)[last]
+set pd_level = $&low_level
+alter @vvddh[pwl] = [ 0 $&supply_level 1 $&supply_level ]
+alter @vpd[pwl] = [ 0 0 1 0 ]
 op
 write stress_op_run.raw
-let pd_level = v(vddl)
-alter vpd dc = $&pd_level
+alter vpd dc = $pd_level
+alter @vpd[pwl] = [ 0 $pd_level 1 $pd_level ]
 op
 write stress_op_down.raw
 .endc
