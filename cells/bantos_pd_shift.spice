@@ -40,16 +40,26 @@ xrclampdly13 clampdly12 clampdly13 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrclampdly14 clampdly13 clampdly14 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrclampdly15 clampdly14 clampdly15 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrclampdly16 clampdly15 clampslow vss sky130_fd_pr__res_high_po w=0.69 l=211
-xnclampdly clampslow pwrdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Discharge over about 50 ns. A faster edge couples through the long inverter below and
+* takes clamp about 0.2 V under vss.
+xnclampdly clampslow pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcclamplow clampslow vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcclamphigh vddh clampslow sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 * Long devices keep the crossover current of the slow edge small, because it comes from vnbias.
 xpclampin clamp clampslow vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnclampin clamp clampslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpclampb clampb clamp vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnclampb clampb clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpclampout clampk clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnclampout clampk clampb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Release the open side before the other side pulls, both ways. clampb is a NOR of clamp and
+* clampk, so it falls one stage ahead of clampk and rises one stage after it. The series node
+* is reset to vss with the upper input, so that no edge can lift it above vnbias.
+xpclampa clampa clamp vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnclampa clampa clamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpclampout clampk clampa vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnclampout clampk clampa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpclampb1 clampbs clamp vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpclampb2 clampb clampk clampbs clampbs sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnclampbs clampbs clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnclampb1 clampb clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnclampb2 clampb clampk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tie delay, slow entry and fast release
 xptiedly tieslow pwrdn vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,10 +84,16 @@ xctielow tieslow vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xctiehigh vddh tieslow sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xptiein tie tieslow vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xntiein tie tieslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xptieb tieb tie vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntieb tieb tie vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xptieout tiek tieb vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntieout tiek tieb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same order for tieb and tiek
+xptiea tiea tie vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xntiea tiea tie vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xptieout tiek tiea vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntieout tiek tiea vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptieb1 tiebs tie vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptieb2 tieb tiek tiebs tiebs sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntiebs tiebs tie vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xntieb1 tieb tie vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xntieb2 tieb tiek vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS domain drivers
 xppdn pdn clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,14 +101,15 @@ xnpdn pdn clampb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xppdnb pdn_b tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnpdnb pdn_b tiek vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* transfer gate level, three quarters of the way from vpbias to vddh
-* Four matched diodes split vddh to vpbias, so the level does not depend on their current.
-xlevel1 vddh vddh gate gate sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlevel2 gate gate level2 level2 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlevel3 level2 level2 level3 level3 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* transfer gate level, half way from vpbias to vddh
+* Four matched diodes split vddh to vpbias, so the level does not depend on their current. A
+* higher level lets the floor devices see more than 1.95 V from a released stack.
+xlevel1 vddh vddh level1 level1 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlevel2 level1 level1 gate gate sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlevel3 gate gate level3 level3 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlevel4 level3 level3 vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcgate1 vddh gate sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcgate2 gate vpbias sky130_fd_pr__cap_mim_m3_1 w=19.36 l=19.36
+xcgate1 vddh gate sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcgate2 gate vpbias sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * floor replica, one threshold below vpbias
 xreplica floor floor vpbias vpbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,41 +121,43 @@ xsink2 sink sink vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 * The enable edges are coupled into both latch nodes, about 1.2 V each way, so the latch flips at
 * once even at ss, -40 C, 3.0 V, where the cross-coupled devices have only 0.25 V of overdrive.
 * The floor paths hold the state and define it in a DC operating point.
+* Tie the transfer bodies to vpbias, not to their sources. Drain junction leakage at 125 C
+* otherwise lifts a released stack to near vddh in a DC operating point.
 xlatchtp tiehp tiehr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdtp tiehp tiehr vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkicktp tiehp tiek sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xtranstp tiehp gate tiefp tiefp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtranstp tiehp gate tiefp vpbias sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfloortp tiecp floor tiefp tiefp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcastp tiecp vnbias tieip tieip sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xintp tieip tieb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xintp tieip tieb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtietp tieip tieb vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 xlatchtr tiehr tiehp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdtr tiehr tiehp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkicktr tiehr tieb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xtranstr tiehr gate tiefr tiefr sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtranstr tiehr gate tiefr vpbias sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfloortr tiecr floor tiefr tiefr sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcastr tiecr vnbias tieir tieir sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xintr tieir tiek vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xintr tieir tiek vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtietr tieir tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * clamp latch, pdp_b
 xlatchcp clamphp clamphr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdcp clamphp clamphr vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkickcp clamphp clampk sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xtranscp clamphp gate clampfp clampfp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtranscp clamphp gate clampfp vpbias sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfloorcp clampcp floor clampfp clampfp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcascp clampcp vnbias clampip clampip sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xincp clampip clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xincp clampip clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtiecp clampip clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 xlatchcr clamphr clamphp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdcr clamphr clamphp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkickcr clamphr clampb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xtranscr clamphr gate clampfr clampfr sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtranscr clamphr gate clampfr vpbias sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfloorcr clampcr floor clampfr clampfr sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcascr clampcr vnbias clampir clampir sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xincr clampir clampk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xincr clampir clampk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtiecr clampir clampk vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PMOS domain drivers
