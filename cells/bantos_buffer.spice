@@ -6,9 +6,12 @@
 xref refcas vbn refpd vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Open the reference with pdn_b at the power-down edge, ahead of the vbn and mirror
 * clamps.
-xrefrun refpd pdn_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefrun refpd pdn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrefcas refhigh vnbias refcas refcas sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsteadyref refcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Tie refcas in power-down. With the reference open below it, leakage through the cascode
+* lifts it to near vddh at 125 C.
+xtieref refcas pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Gate a second cascode at vddh. The mirror line starts at vddh on wake-up while the
 * first cascode already sits one threshold below vnbias.
@@ -20,7 +23,9 @@ xtail tail mirrorp vddh vddh sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=4
 * Gate the tail cascode at pdp, vpbias while running, so that the tail stops with
 * the pdp edge that ties the pair, not microseconds later with the mirror clamp.
 xtailcas pair pdp tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsteadytail vddh tail sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Hold the tail against vpbias, not vddh. Against vddh it follows a ramp in power-down to
+* near vddh, and on wake-up that charge lifts the pair and its drains past 1.95 V.
+xsteadytail vpbias tail sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * input pair in its own n-well, 80 um2 each
 xinp drain_inp inp pair pair sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -99,8 +104,8 @@ xclampmirrorp mirrorp pdp_b vddh vddh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 
 xclampmiller miller pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampmirror mirror pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Tie the pair and its drains to the half-supply taps. The nodes tail, up, down,
-* refcas and bottom_low get no tie: their own cascodes hold each within a threshold
+* Tie the pair and its drains to the half-supply taps. The nodes tail, up, down
+* and bottom_low get no tie: their own cascodes hold each within a threshold
 * of the cascode gate, nearer the running level, so no charge is thrown into a tap.
 * Their capacitors (xsteady) keep wake-up edges from coupling them past 1.95 V.
 xtiepair pair pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
