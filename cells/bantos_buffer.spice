@@ -8,7 +8,10 @@ xref refcas vbn refpd vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.
 * clamps.
 xrefrun refpd pdn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrefcas refhigh vnbias refcas refcas sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteadyref refcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Split the refcas capacitor between vss and refhigh, so that refcas follows refhigh down on
+* wake-up and their difference stays under 1.95 V.
+xsteadyref refcas vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xfollowref refhigh refcas sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Tie refcas in power-down. With the reference open below it, leakage through the cascode
 * lifts it to near vddh at 125 C.
 xtieref refcas pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
