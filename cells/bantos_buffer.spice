@@ -6,7 +6,7 @@
 xref refcas vbn refpd vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Open the reference with pdn_b at the power-down edge, ahead of the vbn and mirror
 * clamps.
-xrefrun refpd pdn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefrun refpd pdn_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefcas refhigh vnbias refcas refcas sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Split the refcas capacitor between vss and refhigh, so that refcas follows refhigh down on
 * wake-up and their difference stays under 1.95 V.
