@@ -12,9 +12,10 @@ xrefcas refhigh vnbias refcas refcas sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as
 * wake-up and their difference stays under 1.95 V.
 xsteadyref refcas vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xfollowref refhigh refcas sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Tie refcas in power-down. With the reference open below it, leakage through the cascode
-* lifts it to near vddh at 125 C.
+* Tie refcas and refpd in power-down. With the reference open below it, leakage through the
+* cascode lifts refcas to near vddh at 125 C, and the switch edge alone takes refpd under vss.
 xtieref refcas pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtierefpd refpd pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Gate a second cascode at vddh. The mirror line starts at vddh on wake-up while the
 * first cascode already sits one threshold below vnbias.
