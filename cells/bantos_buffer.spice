@@ -65,6 +65,9 @@ xdelaycap vddh upgate sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * the tap. The output still reaches 2.45 V at ss, 125 C, 3.0 V.
 xupcas vout vpbias up up sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xsteadyup vddh up sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Limit up to one threshold above vout. At ss, -40 C the cascode holds up near 3.1 V, and
+* vout starts about 1 V under its running level when the pull-up starts after wake-up.
+xuplimit vout vout up up sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Miller compensation, 3.5 pF and 10 kOhm
 xcomp vout comp sky130_fd_pr__cap_mim_m3_1 w=42 l=42
@@ -95,9 +98,16 @@ xopencas bottom vnbias bottom_low bottom_low sky130_fd_pr__nfet_01v8 w=12 l=0.15
 xopen bottom_low pdn_b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Hold vout one threshold below vpbias from vddh in power-down and on power-up. The
-* load charges from vddh, not from the tap, and the cascode at vddh keeps the
-* follower within 1.95 V.
-xholdcas vddh vddh hold hold sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* load charges from vddh, not from the tap. The cascode is gated half way from vpbias to
+* vddh, so that hold stays within 1.95 V of vout when start-up pulls vout low.
+* Four diodes keep the chain current at leakage level, so it does not lift vpbias.
+xholdlevel1 vddh vddh holdhigh holdhigh sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdlevel2 holdhigh holdhigh holdgate holdgate sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdlevel3 holdgate holdgate holdlow holdlow sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdlevel4 holdlow holdlow vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcholdhigh vddh holdgate sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcholdlow holdgate vpbias sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xholdcas vddh holdgate hold hold sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xhold hold vpbias vout vout sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller node limit, one threshold above vss
