@@ -14,6 +14,9 @@ xpgood pwrdn vddl vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.2
 xpsel pwrdn pdb vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnsel pwrdn pdb nand vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngood nand vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Slow the pwrdn edges to about 10 ns. Faster, pwrdn and nand ring under vss on wake-up,
+* and the vddl gates of this stage see more than 1.95 V at 1.89 V of vddl.
+xcpwrdn pwrdn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * sequencing, about 0.7 us each way
 * Clamps act before ties on entry and ties release before clamps on wake-up, so that no branch still
@@ -121,6 +124,7 @@ xsink2 sink sink sinklow vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.14
 xsink3 sinklow sinklow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tie latch, pdp
+* The pull inputs carry a small capacitor each, so that the kick does not ring them under vss.
 * The enable edges are coupled into both latch nodes, about 1.2 V each way, so the latch flips at
 * once even at ss, -40 C, 3.0 V, where the cross-coupled devices have only 0.25 V of overdrive.
 * The floor paths hold the state and define it in a DC operating point.
@@ -133,6 +137,7 @@ xtranstp tiehp gate tiefp vpbias sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.
 xfloortp tiecp floor tiefp tiefp sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcastp tiecp vnbias tieip tieip sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xintp tieip tieb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctieip tieip vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xtietp tieip tieb vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 xlatchtr tiehr tiehp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -142,6 +147,7 @@ xtranstr tiehr gate tiefr vpbias sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.
 xfloortr tiecr floor tiefr tiefr sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcastr tiecr vnbias tieir tieir sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xintr tieir tiek vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctieir tieir vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xtietr tieir tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * clamp latch, pdp_b
@@ -152,6 +158,7 @@ xtranscp clamphp gate clampfp vpbias sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 a
 xfloorcp clampcp floor clampfp clampfp sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcascp clampcp vnbias clampip clampip sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xincp clampip clampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcclampip clampip vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xtiecp clampip clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 xlatchcr clamphr clamphp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -161,6 +168,7 @@ xtranscr clamphr gate clampfr vpbias sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 a
 xfloorcr clampcr floor clampfr clampfr sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcascr clampcr vnbias clampir clampir sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xincr clampir clampk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcclampir clampir vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xtiecr clampir clampk vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PMOS domain drivers
