@@ -8,7 +8,14 @@ xref refcas vbn refpd vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.
 * clamps.
 xrefrun refpd pdn_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefcas refhigh vnbias refcas refcas sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteadyref refcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Split the refcas capacitor between vss and refhigh, so that refcas follows refhigh down on
+* wake-up and their difference stays under 1.95 V.
+xsteadyref refcas vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xfollowref refhigh refcas sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Tie refcas and refpd in power-down. With the reference open below it, leakage through the
+* cascode lifts refcas to near vddh at 125 C, and the switch edge alone takes refpd under vss.
+xtieref refcas pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtierefpd refpd pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Gate a second cascode at vddh. The mirror line starts at vddh on wake-up while the
 * first cascode already sits one threshold below vnbias.
@@ -20,7 +27,9 @@ xtail tail mirrorp vddh vddh sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=4
 * Gate the tail cascode at pdp, vpbias while running, so that the tail stops with
 * the pdp edge that ties the pair, not microseconds later with the mirror clamp.
 xtailcas pair pdp tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsteadytail vddh tail sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Hold the tail against vpbias, not vddh. Against vddh it follows a ramp in power-down to
+* near vddh, and on wake-up that charge lifts the pair and its drains past 1.95 V.
+xsteadytail vpbias tail sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * input pair in its own n-well, 80 um2 each
 xinp drain_inp inp pair pair sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -56,6 +65,9 @@ xdelaycap vddh upgate sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * the tap. The output still reaches 2.45 V at ss, 125 C, 3.0 V.
 xupcas vout vpbias up up sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xsteadyup vddh up sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Limit up to one threshold above vout. At ss, -40 C the cascode holds up near 3.1 V, and
+* vout starts about 1 V under its running level when the pull-up starts after wake-up.
+xuplimit vout vout up up sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Miller compensation, 3.5 pF and 10 kOhm
 xcomp vout comp sky130_fd_pr__cap_mim_m3_1 w=42 l=42
@@ -86,9 +98,16 @@ xopencas bottom vnbias bottom_low bottom_low sky130_fd_pr__nfet_01v8 w=12 l=0.15
 xopen bottom_low pdn_b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Hold vout one threshold below vpbias from vddh in power-down and on power-up. The
-* load charges from vddh, not from the tap, and the cascode at vddh keeps the
-* follower within 1.95 V.
-xholdcas vddh vddh hold hold sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* load charges from vddh, not from the tap. The cascode is gated half way from vpbias to
+* vddh, so that hold stays within 1.95 V of vout when start-up pulls vout low.
+* Four diodes keep the chain current at leakage level, so it does not lift vpbias.
+xholdlevel1 vddh vddh holdhigh holdhigh sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdlevel2 holdhigh holdhigh holdgate holdgate sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdlevel3 holdgate holdgate holdlow holdlow sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdlevel4 holdlow holdlow vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcholdhigh vddh holdgate sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcholdlow holdgate vpbias sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xholdcas vddh holdgate hold hold sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xhold hold vpbias vout vout sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller node limit, one threshold above vss
@@ -99,8 +118,8 @@ xclampmirrorp mirrorp pdp_b vddh vddh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 
 xclampmiller miller pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampmirror mirror pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Tie the pair and its drains to the half-supply taps. The nodes tail, up, down,
-* refcas and bottom_low get no tie: their own cascodes hold each within a threshold
+* Tie the pair and its drains to the half-supply taps. The nodes tail, up, down
+* and bottom_low get no tie: their own cascodes hold each within a threshold
 * of the cascode gate, nearer the running level, so no charge is thrown into a tap.
 * Their capacitors (xsteady) keep wake-up edges from coupling them past 1.95 V.
 xtiepair pair pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
