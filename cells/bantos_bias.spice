@@ -14,6 +14,9 @@ xpmirror3 mirror vbp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 p
 xpcasup middle vpbias mirror mirror sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xpcaslow left vpcas middle middle sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xncasl left vnbias vbn vbn sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Hold the mirror node at its tied level while vbp falls at wake-up, because the mirror's gate
+* overlap would otherwise couple it down before the mirror conducts.
+xcmirror mirror vpbias sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * diode branch cascodes
 * The upper cascode sits at 0.75 VDDH, so that on wake-up it holds its source near 2 V while vbp is still at vddh.
@@ -39,15 +42,18 @@ xclevel1 vddh level sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xclevel2 level vpbias sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * start-up sense, switched off by pdp
-* A small switch takes the pdp edge, so that it does not couple through the long source device.
-xsuswitch supsw pdp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsupply supa vpbias supsw vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Absorb the channel charge of the long source device when it turns on.
+* The long device sits above the switch, so that it holds the switch's source at vddh in power-down
+* and the switch alone takes the step to the tied level at wake-up.
+xsupply supsw vpbias vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Hold the switch's source while the switch turns on, because the long device's channel charge
+* would otherwise throw it far below vss for a few nanoseconds.
+xcsupsw vddh supsw sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xsuswitch supa pdp supsw vddh sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Absorb the channel charge of the switch when it turns on.
 xcsupply vddh supa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsucas sumid vpcas supa supa sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsuncas sumid vnbias senseh senseh sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Drop a few tenths of a volt across 1.6 MOhm while running, so that the cascodes never span the whole stack.
-xrsense0 senseh sensedrop1 vss sky130_fd_pr__res_high_po w=0.69 l=211
+* Drop about 0.7 V across 1.6 MOhm while running, so that the cascode never spans the whole stack.
+xrsense0 sumid sensedrop1 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense1 sensedrop1 sensedrop2 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense2 sensedrop2 sensedrop3 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense3 sensedrop3 sensedrop4 vss sky130_fd_pr__res_high_po w=0.69 l=211
@@ -62,7 +68,11 @@ xrsense11 sensedrop11 sensedrop12 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense12 sensedrop12 sensedrop13 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense13 sensedrop13 sensedrop14 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense14 sensedrop14 sensedrop15 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrsense15 sensedrop15 sense vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrsense15 sensedrop15 senseh vss sky130_fd_pr__res_high_po w=0.69 l=211
+* The string sits above the lower cascode, so the cascode never limits the current and the stack
+* cannot float up to vddh while the kick holds sense near one threshold. pdn_b turns the cascode off
+* in power-down, where the string is tied at its top.
+xsuncas senseh pdn_b sense sense sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsusense1 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsusense2 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsuoff sense pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -78,8 +88,8 @@ xclampn vbn pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1
 
 * power-down ties
 xtiemirror mirror pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtiesupa supsw pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtiesource supa pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtiesense sumid pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtieright right pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends bantos_bias
