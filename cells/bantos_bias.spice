@@ -46,9 +46,10 @@ xclevel2 level vpbias sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * and the switch alone takes the step to the tied level at wake-up.
 xsupply supsw vpbias vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Hold the switch's source while the switch turns on, because the long device's channel charge
-* would otherwise throw it far below vss for a few nanoseconds.
+* would otherwise throw it far below vss for a few nanoseconds. The switch's body is on its source,
+* so that a pdp undershoot at wake-up does not reach 1.95 V against vddh.
 xcsupsw vddh supsw sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xsuswitch supa pdp supsw vddh sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsuswitch supa pdp supsw supsw sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Absorb the channel charge of the switch when it turns on.
 xcsupply vddh supa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsucas sumid vpcas supa supa sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -88,6 +89,9 @@ xclampn vbn pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1
 
 * power-down ties
 xtiemirror mirror pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Tie the node between the PMOS cascodes as well. It has no path down once its lower cascode turns
+* off, and left falls to vss with vbn.
+xtiemiddle middle pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtiesource supa pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtiesense sumid pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtieright right pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
