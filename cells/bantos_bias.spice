@@ -89,9 +89,6 @@ xclampn vbn pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1
 
 * power-down ties
 xtiemirror mirror pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Tie the node between the PMOS cascodes as well. It has no path down once its lower cascode turns
-* off, and left falls to vss with vbn.
-xtiemiddle middle pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtiesource supa pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtiesense sumid pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtieright right pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

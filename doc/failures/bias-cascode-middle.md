@@ -2,20 +2,22 @@
 
 ## Failure
 
-At ss_n40C_3v0 (stress at 3.6 V), xpcaslow in bantos_bias reached 2.11 V drain-source at 40.2 us,
-0.2 us after pd rose.
+At ss_n40C_3v0 (stress at 3.6 V), xpcaslow in bantos_bias reaches 2.11 V drain-source at 40.2 us,
+0.2 us after pd rises. Before the start-up was rebuilt, the same device reached 2.08 V at the wake at
+171.5 us.
 
 ## Cause
 
-The clamp turns the mirror off and vbn, with left behind the NMOS cascode, falls to vss within
-0.15 us. The node between the two PMOS cascodes has no path down once its lower device's
-source-gate voltage falls under the threshold, which is about 1.2 V at -40 C, so it stayed near 2.2 V
-while left fell. The tie of the PMOS stack arrives only after the tie delay and does not reach this
-node.
+The clamp turns the mirror off, and vbn falls to vss within 0.15 us, taking left with it through the
+NMOS cascode. The node between the two PMOS cascodes has no path down once the lower cascode's
+source-gate voltage falls under its threshold, which is about 1.2 V at -40 C, so it stays near
+vpcas plus one threshold (2.2 V) while left sits at vss.
 
 ## Fix
 
-The node between the two PMOS cascodes is now tied to vpbias in power-down by an NMOS gated by pdp,
-like the mirror node. Its running level is one PMOS threshold above vpcas, above vpbias at every
-corner, so the tie is off while running. A capacitor from that node to left, tried first, moved left
-up with it at wake-up and overstressed the NMOS cascode, and was removed.
+Open. Two attempts were simulated and removed. A capacitor from that node to left moved left up with
+it at wake-up (the NMOS cascode reached 2.09 V). A tie of that node to vpbias gated by pdp leaked
+from the tap through the wide lower cascode into the clamped vbn at ff_125C_3v6, where the tap sag
+raised the mirror devices to 2.05 V, and it acts only after the tie delay in any case. A fix needs
+the NMOS cascode turned off at the clamp edge, so that left stays up, together with a tie of the
+middle node, and the clamp-phase signal it needs is not among the bias pins.
