@@ -13,7 +13,7 @@ xpmirror3 mirror vbp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 p
 * The upper cascode at vpbias is off against the tied mirror node in power-down.
 xpcasup middle vpbias mirror mirror sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xpcaslow left vpcas middle middle sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xncasl left vnbias vbn vbn sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xncasl left vnbias vbn vbn sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Hold the mirror node at its tied level while vbp falls at wake-up, because the mirror's gate
 * overlap would otherwise couple it down before the mirror conducts.
 xcmirror mirror vpbias sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -80,7 +80,7 @@ xsuoff sense pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 p
 
 * start-up kick, into vbn and the diode branch
 xsuinject sense sense vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsukick right sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsukick right sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down clamps
 xclampp vbp pdp_b vddh vddh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
