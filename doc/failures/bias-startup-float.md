@@ -19,5 +19,6 @@ the tied source of the long device was stepped by the switch above it before its
 The string now hangs from the PMOS cascode, and the NMOS cascode sits below it at sense, where it
 never limits the current. Its gate is pdn_b, so it is off in power-down, and the top of the string
 is tied to vnbias by a PMOS gated by pdn_b. The long source device moved above the switch, whose
-source carries a small capacitor to vddh and whose body is on its source. At tt the worst device of
-the bias is now 1.92 V.
+source carries a small capacitor to vddh and whose body is on its source. At 3.6 V the worst device of
+the bias is now 1.93 V at tt and 1.91 V at ss apart from xpcaslow, and at ff 1.99 V, where every
+device above 1.95 V sees the tap vpbias sagging to about 1.62 V at the power-down and wake edges.

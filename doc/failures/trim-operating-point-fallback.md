@@ -22,8 +22,10 @@ thresholds.
 ## Fix
 
 Not fixed in the circuit. The bias start-up was rebuilt for stress (see bias-startup-float.md), and
-the trim bench with 30 samples still reads wrong points from the fallback, now at -40 C (the PTAT
-start-up is weakest there). A sample that fails at -40 C (sample 13 of the new netlist) reads vout
-1.3954 V, on the ideal line, once the fallback runs for 2 ms. The readings need either an operating
-point that converges without the fallback or a bench that runs the fallback long enough to settle
-(`optran 1 1 1 100n 2m 0`) and reports a point that did not.
+with 30 samples at tt_27C_3v3 the trim bench still takes 4 to 8 of its 14 operating points from the
+fallback in every sample. In the final netlist 27 samples read 0.6 C to 6.9 C, sample 23 reads
+-133.9 C at -10 C, and in samples 15 and 16 the fallback transient itself stops (timestep too small
+at a Q2 unit). With the first rebuilt netlist, sample 13 read -121.7 C at -40 C, and the same
+operating point with the fallback run for 2 ms read vout 1.3954 V, on the ideal line. The readings
+need either an operating point that converges without the fallback or a bench that runs the
+fallback long enough to settle (`optran 1 1 1 100n 2m 0`) and reports a point that did not.
