@@ -15,9 +15,9 @@ Xtailq cs inm t2 t2 sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps
 Xinp fl inp cs cs sky130_fd_pr__pfet_01v8 w=100 l=10 ad=29 as=29 pd=200.6 ps=200.6
 Xinm fr inm cs cs sky130_fd_pr__pfet_01v8 w=100 l=10 ad=29 as=29 pd=200.6 ps=200.6
 
-* pmos sources, 2 uA a leg
-Xsrcl xl vbp vddh vddh sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xsrcr xr vbp vddh vddh sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pmos sources, 0.45 uA a leg
+Xsrcl xl vbp vddh vddh sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ low gm and 144 um2 for offset
+Xsrcr xr vbp vddh vddh sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xcasul tl vpbias xl xl sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Put the output cascode body at vddh, because vg rises to vddh in power-down ahead
 * of xr and would forward-bias a body held at the source.
@@ -36,13 +36,15 @@ Xshiftr vg vg mr mr sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 Xprotl ml pdn_b pl pl sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xprotr mr vnbias pr pr sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* cascoded nmos mirror, 5 uA a side
+* cascoded nmos mirror, 3.2 uA a side
 * The sinks follow the currents that arrive, so they never pull the folds below cs
 * while the tail is still starting.
 Xcasl pl vcn fl vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xcasr pr vcn fr vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xsinkl fl pl vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xsinkr fr pl vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The sinks set most of the offset. W/L of one keeps pl low enough for Xprotl to
+* conduct at ss, -40 C and 3.0 V, and 400 um2 is what the wake-up transients allow.
+Xsinkl fl pl vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xsinkr fr pl vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * fold clamps
 * On the ramp the tail can reach cs before the mirror conducts, and the pair would
@@ -64,8 +66,9 @@ Xcomp vg vddh sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * They go to vpbias, so that each tie discharges its own capacitor at the power-down
 * edge and the tap sees no net charge.
 Xcxv xv vpbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-Xct1 t1 vpbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-Xcxl xl vpbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xct1 t1 vpbias sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* Xcxl also takes the channel charge that the long sources draw from xl as vbp comes down.
+Xcxl xl vpbias sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * power-down clamps
 Xclampg vg pdp_b vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
