@@ -24,4 +24,6 @@ sequence of operating points.
 None yet. The start-up stack has to be off, with margin, at every temperature once vptat is
 established, so that the running state is the only solution. Two W=12 L=12 sources a side
 (0.9 uA) cut the 5 C deviation to about 0.5 C in a plain deck but put Xmp3 at 1.98 V and Xprotr at
-1.95 V on the stress bench, so they were not kept.
+1.95 V on the stress bench, so they were not kept. One W=16 L=8 source a side (0.93 uA) gave
+smooth sweeps, 1.16 C at ss and 1.31 C at ff, but put Xmp3 at 1.958 V on power-up, and its
+offset share is about 0.22 mV against 0.1 mV.
