@@ -8,7 +8,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 DEGENERATION_UNITS = 17
-R1_LENGTH = 116.5      # three units in series less their two inner heads
+R1_UNITS = 3
 Q2_UNITS = 8
 
 
@@ -40,9 +40,7 @@ def main():
 
     # add R1 between vb and the Q2 emitters
     lines.append("* r1")
-    lines.append("* One strip without inner heads, so that R1 rises about 11 ppm/K faster than R2 and")
-    lines.append("* offsets part of the rise in the pair's delta VBE excess at high temperature.")
-    lines.append(f"XR1 vb q2e vss sky130_fd_pr__res_high_po w=2.85 l={R1_LENGTH:g}")
+    lines += string("r1_", "vb", "q2e", R1_UNITS)
     lines.append("")
 
     # build the three degenerated and protected branches

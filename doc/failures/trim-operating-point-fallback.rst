@@ -1,14 +1,15 @@
-# Trim sweep readings from an unsettled transient fallback
+Trim sweep readings from an unsettled transient fallback
+========================================================
 
-## Failure
-
+Failure
+-------
 With mismatch at tt_27C_3v3, some samples of the trim bench read absurd errors at single temperatures
 (sample 12 read -138 C at -10 C, sample 19 read -176 C at -25 C and -281 C at 50 C). The wrong
 operating points show vbn near 0.4 V, or vg near vddh with va near vss, and they always come from
 ngspice's transient fallback.
 
-## Cause
-
+Cause
+-----
 No second DC solution was found. For sample 12 at -10 C a fresh op fails in Newton, in gmin stepping
 (which stalls near 6 nS) and in source stepping, and the fallback then runs 10 us of transient from
 the state where source stepping gave up. After 10 us the taps are still low (vnbias 1.33 V instead of
@@ -19,8 +20,8 @@ the 1.8 MOhm divider sags to 0.86 V and both start-ups are inactive, so the cont
 off state until it vanishes. Source stepping meets the same fold as the scaled taps pass the start-up
 thresholds.
 
-## Fix
-
+Fix
+---
 Not fixed in the circuit. The bias start-up was rebuilt for stress (see bias-startup-float.md), and
 with 30 samples at tt_27C_3v3 the trim bench still takes 4 to 8 of its 14 operating points from the
 fallback in every sample. In the final netlist 27 samples read 0.6 C to 6.9 C, sample 23 reads
@@ -28,4 +29,4 @@ fallback in every sample. In the final netlist 27 samples read 0.6 C to 6.9 C, s
 at a Q2 unit). With the first rebuilt netlist, sample 13 read -121.7 C at -40 C, and the same
 operating point with the fallback run for 2 ms read vout 1.3954 V, on the ideal line. The readings
 need either an operating point that converges without the fallback or a bench that runs the
-fallback long enough to settle (`optran 1 1 1 100n 2m 0`) and reports a point that did not.
+fallback long enough to settle (``optran 1 1 1 100n 2m 0``) and reports a point that did not.
