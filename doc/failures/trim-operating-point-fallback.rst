@@ -22,11 +22,11 @@ thresholds.
 
 Fix
 ---
-Not fixed in the circuit. The bias start-up was rebuilt for stress (see bias-startup-float.md), and
-with 30 samples at tt_27C_3v3 the trim bench still takes 4 to 8 of its 14 operating points from the
-fallback in every sample. In the final netlist 27 samples read 0.6 C to 6.9 C, sample 23 reads
--133.9 C at -10 C, and in samples 15 and 16 the fallback transient itself stops (timestep too small
-at a Q2 unit). With the first rebuilt netlist, sample 13 read -121.7 C at -40 C, and the same
-operating point with the fallback run for 2 ms read vout 1.3954 V, on the ideal line. The readings
-need either an operating point that converges without the fallback or a bench that runs the
-fallback long enough to settle (``optran 1 1 1 100n 2m 0``) and reports a point that did not.
+The circuit still needs the fallback at some temperatures. The bias start-up was rebuilt for stress
+(see bias-startup-float.rst), and every sample still takes 1 to 8 of its 14 operating points from
+the fallback. The trim, stability, supply and stress benches now let the fallback run for 1 ms
+(``optran 1 1 1 1u 1m 0``), long enough for both start-ups to settle, and the trim bench prints how
+many points needed it. With 30 samples at each corner the trim bench then read no absurd value (worst
+3.72 C, at tt_27C_3v3). The stability bench at ss_n40C_3v0 read a core phase margin of 87 degrees
+at a 49 kHz crossover from the 10 us snapshot, and reads 59 degrees at 210 kHz with the settled
+operating point. An operating point that converges without the fallback is still open.

@@ -20,3 +20,24 @@ kick the PMOS-domain latches, and keep branch ties from feeding the taps"). Full
 (xbias.xsuncas when vddl returns) and 3.37 V at ff_125C_3v6 (xbuffer.xref drain to body in the
 powered-down operating point, where its new source switch leaves the drain at VDDH). 22 devices
 exceed 1.95 V at tt, 24 at ss and 55 at ff.
+
+## Attempt 3: start-up, buffer and converter stress fixes
+
+The bias start-up string hangs from its PMOS cascode with the NMOS cascode below it, gated by pdn_b;
+the PTAT start-up switch bodies sit on their sources; the buffer's tail capacitor goes to vpbias,
+its reference nodes are tied to vnbias in power-down, its hold cascode is gated half way up and a
+diode keeps its pull-up node within a threshold of vout; the converter's clamp delay node discharges
+fast and its transfer sources are bled to vpbias. The stress bench's operating points now hold VDDH
+and pd at their DC levels, so that a transient fallback no longer finds VDDH at 0 V. Stress bench
+(`signoff sim signoff/bantos.toml stress --corner NAME`, schematic): 2.10 V at tt_27C_3v3
+(xpd.xfloorcp gate to source when VDDH is switched off at 219 us, 12 devices over 1.95 V), 2.17 V
+at ss_n40C_3v0 (xptat.xmp1 to xmp3 drain to source at 12.2 us, during start-up, 9 devices) and
+2.15 V at ff_125C_3v6 (xpd.xfloorcp, 44 devices, most of them within 60 mV of the limit while the
+taps sag to about 1.6 V at the power-down and wake edges).
+
+What remains: the floor devices of the power-down converter's latches, whose released stacks float
+up to the transfer gate level while the floor gate sits a threshold below vpbias; the taps sagging
+under the charge that the converter and buffer draw at each edge (about 2.7 pC and 1 pC), for which
+the plan provides a tap follower; the PTAT branch devices at ss, -40 C before vptat has risen; and
+the core amplifier's xprotr when vddl returns. Stronger latch fixes were tried and withdrawn,
+because they gave the latches a second DC state with the ties on.
