@@ -1,6 +1,6 @@
 # BANTOS build and checks
 
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27C_3v3
 BENCH ?= trim
 VENV := build/venv
