@@ -15,7 +15,8 @@ def table(run):
     report = json.loads((run / "report.json").read_text())
     rows = (run / "spec" / "table.md").read_text().strip()
     verdict = report.get("verdict", "unknown")
-    return f"{rows}\n\nConfiguration {run.name}, corners tt_27C_3v3, ss_n40C_3v0 and ff_125C_3v6, schematic netlists; verdict {verdict}."
+    return (f"{rows}\n\nFrom the sign-off run of `make test` in CI: configuration {run.name}, corners tt_27C_3v3, "
+            f"ss_n40C_3v0 and ff_125C_3v6, schematic netlists, verdict SIGNOFF {verdict}.")
 
 
 def main():

@@ -26,7 +26,12 @@ The circuit still needs the fallback at some temperatures. The bias start-up was
 (see bias-startup-float.rst), and every sample still takes 1 to 8 of its 14 operating points from
 the fallback. The trim, stability, supply and stress benches now let the fallback run for 1 ms
 (``optran 1 1 1 1u 1m 0``), long enough for both start-ups to settle, and the trim bench prints how
-many points needed it. With 30 samples at each corner the trim bench then read no absurd value (worst
-3.72 C, at tt_27C_3v3). The stability bench at ss_n40C_3v0 read a core phase margin of 87 degrees
-at a 49 kHz crossover from the 10 us snapshot, and reads 59 degrees at 210 kHz with the settled
-operating point. An operating point that converges without the fallback is still open.
+many points needed it. With 30 samples at each corner, every sample that finished then read values
+on the running state (worst 3.72 C, at tt_27C_3v3). The stability bench at ss_n40C_3v0 read a core
+phase margin of 87 degrees at a 49 kHz crossover from the 10 us snapshot, and reads 59 degrees at
+210 kHz from the settled operating point.
+
+Sample 14 at tt_27C_3v3 does not finish. At -40 C source stepping fails, the fallback crawls, and
+the sign-off run stops it at its time limit, so the sample gives no value. Starting the fallback from
+a 10 us supply ramp instead (``optran 1 0 0 1u 1m 10u``) finished that sample in 22 s but read 0 V at
+80 C, so it was not kept. An operating point that converges without the fallback is still open.

@@ -23,18 +23,21 @@ sweep operating point failed with a singular matrix. The worst landing was 1.547
 ## Attempt 3: core amplifier offset cut
 
 The folded-cascode sources became one W=12 L=12 device a side at 0.45 uA and the sinks W=20 L=20,
-which took the offset at the core inputs from 1.36 mV to 0.33 mV sigma over 30 draws of a scratch
-deck. The trim, stability, supply and stress benches now let ngspice's transient fallback settle for
-1 ms. Trim bench with 30 samples at each corner (`signoff sim signoff/bantos.toml trim --corner
-NAME`, schematic): worst error 3.72 C at tt_27C_3v3 (sample 2, code 66), 3.37 C at ss_n40C_3v0
-and 3.72 C at ff_125C_3v6 (sample 2, code 65), codes 39 to 66, no sample without a value. The nominal
+which took the offset at the core inputs from 1.36 mV to 0.33 mV sigma over 30 mismatch draws of a
+working deck that is not kept in the project. The trim, stability, supply and stress benches now
+let ngspice's transient fallback settle for 1 ms. Sign-off run of `make test` (trim bench, 30
+samples at each corner, schematic): worst error 3.72 C at tt_27C_3v3 (sample 2, code 66), 3.37 C at
+ss_n40C_3v0 and 3.72 C at ff_125C_3v6 (sample 2, code 65), four of 89 samples over 3.5 C, codes 39
+to 66. Sample 14 at tt_27C_3v3 gave no value: its operating point at -40 C stayed in ngspice's
+transient fallback until the run's time limit. The nominal
 sweeps read 1.59 C at tt, 1.25 C at ss and 1.56 C at ff, nearly all of it at 125 C. Worst landing
-1.569 mV at ff_125C_3v6 (sample 14), 1.13 mV at ss.
+1.569 mV at ff_125C_3v6 (sample 14, code 46), 1.35 mV at tt and 1.13 mV at ss.
 
 The nominal error is curvature: delta VBE of the 1:8 pair rises faster than VT·ln(8) at high
 temperature, because Q1 runs at eight times the current density of a Q2 unit. A run with every unit
 resistor of the core and the trim chain made longer, so that the branch current falls in the same
-ratio while every voltage stays, read a nominal error at tt of 1.09 C at twice the length, 0.61 C at
+ratio while every voltage stays (trim bench at tt_27C_3v3, stability and power benches at the
+three corners, schematic, in a working copy), read a nominal error at tt of 1.09 C at twice the length, 0.61 C at
 three times and 0.39 C at four times. It was not kept: at twice the length the core loop's second
 pole, the input pair's capacitance behind R1, fell so far that core_pm dropped to 39 to 42 degrees
 at the three corners, and wake-up at ss_n40C_3v0 took 22.6 us and start-up 20.6 us. The next
