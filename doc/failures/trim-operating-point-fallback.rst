@@ -31,7 +31,8 @@ on the running state (worst 3.72 C, at tt_27C_3v3). The stability bench at ss_n4
 phase margin of 87 degrees at a 49 kHz crossover from the 10 us snapshot, and reads 59 degrees at
 210 kHz from the settled operating point.
 
-Sample 14 at tt_27C_3v3 does not finish. At -40 C source stepping fails, the fallback crawls, and
-the sign-off run stops it at its time limit, so the sample gives no value. Starting the fallback from
+Sample 14 at tt_27C_3v3 does not finish. At -40 C source stepping fails, and the fallback crawls
+for about 25 minutes and stops with a singular matrix at a Q2 emitter (timestep too small), or is
+stopped by the sign-off run's time limit first, so the sample gives no value. Starting the fallback from
 a 10 us supply ramp instead (``optran 1 0 0 1u 1m 10u``) finished that sample in 22 s but read 0 V at
 80 C, so it was not kept. An operating point that converges without the fallback is still open.

@@ -59,8 +59,8 @@ From the sign-off run of `make test` in CI: configuration bantos, corners tt_27C
 <!-- end of results -->
 
 The table holds no figure for the two mismatch rows, because one of their 90 runs gave no value
-(sample 14 at tt_27C_3v3, whose operating point at -40 C stayed in ngspice's transient fallback until
-the run's time limit). In the same run the other 89 samples read a worst trimmed error of 3.72 C at
+(sample 14 at tt_27C_3v3, whose operating point at -40 C failed after ngspice's transient fallback
+had crawled for about 25 minutes and stopped on a singular matrix at a Q2 emitter). In the same run the other 89 samples read a worst trimmed error of 3.72 C at
 tt_27C_3v3 and ff_125C_3v6 and 3.37 C at ss_n40C_3v0, against 3.5 C, and a worst landing of
 1.569 mV at ff_125C_3v6, against 1.5 mV (trim bench, schematic). Every open item, with its figure and
 reason, is in `signoff/pending`.
@@ -77,7 +77,8 @@ reason, is in `signoff/pending`.
 | vout | output | 1.40 to 2.39 V | 6.0 mV/K × (T + 273.15 K); rests at vpbias (0.50 VDDH) in power-down |
 
 The subcircuit is `bantos vddh vddl vss pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 vout` in
-`cells/bantos.spice`. Each block is one hand-written subcircuit in `cells/`.
+`cells/bantos.spice`. Each block is one subcircuit in `cells/`. The divider, the PTAT core and the
+trim chain are written by the scripts in `cells/gen/`, and the others are written by hand.
 
 ## Using it
 
@@ -124,18 +125,23 @@ ff_125C_3v6). pd and the trim inputs are driven through 1 kOhm with 1 ns edges, 
 | Bench | Rows | What it does |
 |---|---|---|
 | trim (`bantos/trim_bench.py`) | function_tt, trim_error, trim_error_mc, landing, landing_mc | Reads vout at 27 C with code 64, trims with `bantos.trim`, reads again and takes one operating point every 15 C from -40 to 125 C |
-| stress (`benches/stress.sp`, `bantos/stress.py`) | stress | At 3.6 V: ramp, run, power-down, wake, ramp in power-down, loss of vddl, VDDH before vddl, then DC operating points running and powered down; every thin-oxide device on all six terminal pairs |
+| stress (`benches/stress.sp`, `bantos/stress.py`) | stress, and the project's own rows stress_wake, stress_ramp_pd, stress_vddl_absent and stress_dc for each mode | At 3.6 V: ramp, run, power-down, wake, ramp in power-down, loss of vddl, VDDH before vddl, then DC operating points running and powered down; every thin-oxide device on all six terminal pairs |
 | power (`benches/power.sp`) | idd, idd_pd, startup, wake | 10 us ramp, run, power-down from 40 to 70 us, wake, with the taps' deviation from their ratio in each phase |
 | supply (`benches/supply.sp`) | line | VDDH from 3.0 to 3.6 V at 27 C |
 | stability (`benches/stability.sp`, `bantos/loopgain.py`) | core_pm, buffer_pm | Loop gain of the core loop and of the buffer with Tian's probe |
 
-The per-device stress table is written to `stress_devices.csv` in each run folder.
+The per-device stress table is written to `stress_devices.csv` in each run folder. Where ngspice's
+Newton iteration, gmin stepping and source stepping all fail, the benches let its transient fallback
+run for 1 ms, so that an operating point is taken only after both start-ups have settled. The trim
+bench prints how many of its operating points needed the fallback.
 
 ## Open items
 
 `signoff/pending` lists every row that is still missed, with its measured figure and reason, and
 every part that is not built yet: the drawn core and its own analog configuration, the Verilog-A
-model behind the row model, the planted faults and the datasheet. `make test` prints it after the
+model behind the row model, the planted faults and the datasheet. It also lists two open design
+findings, operating points that converge only through the transient fallback and a powered-down
+DC state at ss_n40C_3v0 with vout at 2.27 V. `make test` prints it after the
 sign-off run. Each attempt at a missed row is recorded under `doc/attempts/`, and each design
 failure met on the way has a note under `doc/failures/`. The plan's review findings and how each
 one is covered are in `doc/design_review.rst`.

@@ -28,8 +28,9 @@ working deck that is not kept in the project. The trim, stability, supply and st
 let ngspice's transient fallback settle for 1 ms. Sign-off run of `make test` (trim bench, 30
 samples at each corner, schematic): worst error 3.72 C at tt_27C_3v3 (sample 2, code 66), 3.37 C at
 ss_n40C_3v0 and 3.72 C at ff_125C_3v6 (sample 2, code 65), four of 89 samples over 3.5 C, codes 39
-to 66. Sample 14 at tt_27C_3v3 gave no value: its operating point at -40 C stayed in ngspice's
-transient fallback until the run's time limit. The nominal
+to 66. Sample 14 at tt_27C_3v3 gave no value: its operating point at -40 C failed after ngspice's
+transient fallback had crawled for about 25 minutes and stopped on a singular matrix at a Q2
+emitter (in an earlier run of the same design the run's time limit stopped it first). The nominal
 sweeps read 1.59 C at tt, 1.25 C at ss and 1.56 C at ff, nearly all of it at 125 C. Worst landing
 1.569 mV at ff_125C_3v6 (sample 14, code 46), 1.35 mV at tt and 1.13 mV at ss.
 
