@@ -22,7 +22,10 @@ sequence of operating points.
 
 Fix
 ---
-None yet. The start-up stack has to be off, with margin, at every temperature once vptat is
+With the transient fallback run for 1 ms (see trim-operating-point-fallback.rst), the nominal sweeps
+read 1.25 C at ss_n40C_3v0 and 1.56 C at ff_125C_3v6 in the sign-off run, and every mismatch sample
+at those corners gives a value on the running state. The second solution of the direct operating
+point at ss, 5 C is not removed in the circuit. The start-up stack has to be off, with margin, at every temperature once vptat is
 established, so that the running state is the only solution. Two W=12 L=12 sources a side
 (0.9 uA) cut the 5 C deviation to about 0.5 C in a plain deck but put Xmp3 at 1.98 V and Xprotr at
 1.95 V on the stress bench, so they were not kept. One W=16 L=8 source a side (0.93 uA) gave
