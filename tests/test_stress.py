@@ -11,6 +11,37 @@ from bantos import netlist, raw, stress
 
 CASES = Path(__file__).parent / "cases"
 
+# Waveforms typed in for the tests: time, v(n1), v(n2), v(n3)
+PFET_WORST = [(0.0, 0.0, 0.0, 0.0), (1e-6, 1.0, 1.9, 0.1), (2e-6, 0.5, 0.2, 2.3)]
+NFET_WORST = [(0.0, 1.2, 2.4, 1.0), (1e-6, 1.0, 1.9, 0.1), (2e-6, 0.5, 0.2, 0.6)]
+
+
+def ascii_raw(points):
+    """An ngspice ASCII raw file of one transient plot over nodes n1 to n3."""
+    lines = ["Title: * two thin-oxide devices under one subcircuit", "Date: typed in for a test",
+             "Plotname: Transient Analysis", "Flags: real", "No. Variables: 4", f"No. Points: {len(points)}",
+             "Variables:", "\t0\ttime\ttime", "\t1\tv(n1)\tvoltage", "\t2\tv(n2)\tvoltage", "\t3\tv(n3)\tvoltage",
+             "Values:"]
+    for index, (time, *volts) in enumerate(points):
+        lines.append(f" {index}\t{time!r}")
+        lines += [f"\t{value!r}" for value in volts]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def waves(tmp_path):
+    """The typed-in waveforms as raw files, and a garbled one cut after its first point."""
+    folder = tmp_path / "waves"
+    folder.mkdir()
+    texts = {"pfet_worst": ascii_raw(PFET_WORST), "nfet_worst": ascii_raw(NFET_WORST)}
+    nfet = texts["nfet_worst"]
+    texts["garbled"] = nfet[:nfet.index(" 1\t")].replace("\t2.4\n", "\t2.4x\n")
+    paths = {}
+    for name, text in texts.items():
+        paths[name] = folder / f"{name}.raw"
+        paths[name].write_text(text)
+    return paths
+
 
 def figures(output):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
@@ -28,8 +59,8 @@ def test_flattens_hierarchy():
     assert devices["x1.xn1"].kind == "nfet" and devices["x1.xn1"].source == "0"
 
 
-def test_pfet_worst_at_last_point(tmp_path):
-    done = run(CASES / "stress_pair.sp", CASES / "stress_pfet_worst.raw", tmp_path=tmp_path)
+def test_pfet_worst_at_last_point(tmp_path, waves):
+    done = run(CASES / "stress_pair.sp", waves["pfet_worst"], tmp_path=tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["worst_v"] == pytest.approx(2.1)
@@ -41,8 +72,8 @@ def test_pfet_worst_at_last_point(tmp_path):
     assert (tmp_path / "table.csv").read_text().split("\n")[1].startswith("x1.xp1,pfet,2.1000")
 
 
-def test_nfet_worst_at_first_point(tmp_path):
-    done = run(CASES / "stress_pair.sp", CASES / "stress_nfet_worst.raw", tmp_path=tmp_path)
+def test_nfet_worst_at_first_point(tmp_path, waves):
+    done = run(CASES / "stress_pair.sp", waves["nfet_worst"], tmp_path=tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["worst_v"] == pytest.approx(2.4)
@@ -50,29 +81,29 @@ def test_nfet_worst_at_first_point(tmp_path):
     assert "x1.xn1" in done.stdout and "0.000 us" in done.stdout
 
 
-def test_worst_over_plots_in_both_orders(tmp_path):
-    for order in ((CASES / "stress_pfet_worst.raw", CASES / "stress_nfet_worst.raw"),
-                  (CASES / "stress_nfet_worst.raw", CASES / "stress_pfet_worst.raw")):
+def test_worst_over_plots_in_both_orders(tmp_path, waves):
+    for order in ((waves["pfet_worst"], waves["nfet_worst"]),
+                  (waves["nfet_worst"], waves["pfet_worst"])):
         done = run(CASES / "stress_pair.sp", *order, tmp_path=tmp_path)
         assert figures(done.stdout)["worst_v"] == pytest.approx(2.4)
         assert figures(done.stdout)["worst_gd"] == pytest.approx(2.1)
 
 
 @pytest.mark.parametrize("netlist_file, raw_file", [
-    ("absent.sp", "stress_pfet_worst.raw"),
+    ("absent.sp", "pfet_worst"),
     ("stress_pair.sp", "absent.raw"),
-    ("stress_pair.sp", "stress_garbled.raw"),
-    ("stress_no_device.sp", "stress_pfet_worst.raw"),
+    ("stress_pair.sp", "garbled"),
+    ("stress_no_device.sp", "pfet_worst"),
     ("stress_pair.sp", "loop_two_pole.sp"),
 ])
-def test_missing_or_garbled_input_fails(tmp_path, netlist_file, raw_file):
-    done = run(CASES / netlist_file, CASES / raw_file, tmp_path=tmp_path)
+def test_missing_or_garbled_input_fails(tmp_path, waves, netlist_file, raw_file):
+    done = run(CASES / netlist_file, waves.get(raw_file, CASES / raw_file), tmp_path=tmp_path)
     assert done.returncode != 0
     assert "worst_v" not in done.stdout
 
 
-def test_missing_node_fails(tmp_path):
-    text = (CASES / "stress_pfet_worst.raw").read_text().replace("v(n3)", "v(other)")
+def test_missing_node_fails(tmp_path, waves):
+    text = (waves["pfet_worst"]).read_text().replace("v(n3)", "v(other)")
     (tmp_path / "other.raw").write_text(text)
     with pytest.raises(stress.StressError):
         stress.worst(netlist.devices(CASES / "stress_pair.sp"), raw.read(tmp_path / "other.raw"))
@@ -89,8 +120,8 @@ def test_binary_raw_matches_ascii(tmp_path):
     assert ascii["v(b)"][-1] == pytest.approx(1.5)
 
 
-def test_phase_windows_pick_their_own_worst(tmp_path):
-    done = run(CASES / "stress_pair.sp", CASES / "stress_pfet_worst.raw", "--phase", "early=0.5:1.5",
+def test_phase_windows_pick_their_own_worst(tmp_path, waves):
+    done = run(CASES / "stress_pair.sp", waves["pfet_worst"], "--phase", "early=0.5:1.5",
                "--phase", "late=1.5:2.5", tmp_path=tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
@@ -100,12 +131,12 @@ def test_phase_windows_pick_their_own_worst(tmp_path):
     assert "worst_v_early from x1.xn1" in done.stdout
 
 
-def test_phase_over_operating_points_only(tmp_path):
-    text = (CASES / "stress_nfet_worst.raw").read_text()
+def test_phase_over_operating_points_only(tmp_path, waves):
+    text = (waves["nfet_worst"]).read_text()
     op = re.sub(r"(?m)^Plotname: .*$", "Plotname: Operating Point", text)
     op = op.replace("\ttime\ttime", "\tv(n0)\tvoltage")
     (tmp_path / "op.raw").write_text(op)
-    done = run(CASES / "stress_pair.sp", CASES / "stress_pfet_worst.raw", tmp_path / "op.raw", "--phase", "dc=op",
+    done = run(CASES / "stress_pair.sp", waves["pfet_worst"], tmp_path / "op.raw", "--phase", "dc=op",
                tmp_path=tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
@@ -114,7 +145,7 @@ def test_phase_over_operating_points_only(tmp_path):
 
 
 @pytest.mark.parametrize("phase", ["early=3:4", "late=2:1", "late=a:b", "=0:1", "dc=op"])
-def test_empty_or_garbled_phase_fails(tmp_path, phase):
-    done = run(CASES / "stress_pair.sp", CASES / "stress_pfet_worst.raw", "--phase", phase, tmp_path=tmp_path)
+def test_empty_or_garbled_phase_fails(tmp_path, phase, waves):
+    done = run(CASES / "stress_pair.sp", waves["pfet_worst"], "--phase", phase, tmp_path=tmp_path)
     assert done.returncode != 0
     assert "worst_v_" not in done.stdout
