@@ -41,18 +41,13 @@ def _environment(name):
     return value
 
 
-# Let a transient fallback of op run for 1 ms, long enough for both start-ups to settle. The default
-# 10 us stops while the core is still starting and returns that snapshot as the operating point.
-OPTRAN = "optran 1 1 1 1u 1m 0"
-
-
 def _deck(title, code, control):
     header, cells = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
     sources = "\n".join(f"vt{bit} trim{bit}_drive 0 {{{(code >> bit) & 1}*vddl}}\nrt{bit} trim{bit}_drive trim{bit} 1k" for bit in range(6, -1, -1))
     top = Path.cwd() / "cells" / "bantos.spice"
     return (f"* {title}\n.include \"{header}\"\n.include \"{cells}\"\n.include \"{top}\"\n\n"
             + CIRCUIT.format(trim_sources=sources)
-            + f"\n.control\nset num_threads=1\n{OPTRAN}\noption temp={TRIM_TEMP:g}\n{control}\n.endc\n.end\n")
+            + f"\n.control\nset num_threads=1\noption temp={TRIM_TEMP:g}\n{control}\n.endc\n.end\n")
 
 
 def _simulate(folder, name, deck):

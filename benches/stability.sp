@@ -42,9 +42,6 @@ cload vout_load 0 10p
 
 .control
 set num_threads=1
-
-* Let a transient fallback of op run for 1 ms, long enough for both start-ups to settle
-optran 1 1 1 1u 1m 0
 save v(vg) i(vprobe_core) v(inm) i(vprobe_buffer)
 
 * core loop, voltage then current injection

@@ -33,9 +33,6 @@ cload vout_load 0 10p
 
 .control
 set num_threads=1
-
-* Let a transient fallback of op run for 1 ms, long enough for both start-ups to settle
-optran 1 1 1 1u 1m 0
 tran 20n 300u 0 50n
 write stress_tran.raw
 

@@ -30,9 +30,6 @@ cload vout_load 0 10p
 
 .control
 set num_threads=1
-
-* Let a transient fallback of op run for 1 ms, long enough for both start-ups to settle
-optran 1 1 1 1u 1m 0
 save vout
 dc vvddh 3.0 3.6 0.05
 meas dc vout_high max v(vout)

@@ -24,9 +24,9 @@ Fix
 ---
 The circuit still needs the fallback at some temperatures. The bias start-up was rebuilt for stress
 (see bias-startup-float.rst), and every sample still takes 1 to 8 of its 14 operating points from
-the fallback. The trim, stability, supply and stress benches now let the fallback run for 1 ms
-(``optran 1 1 1 1u 1m 0``), long enough for both start-ups to settle, and the trim bench prints how
-many points needed it. With 30 samples at each corner, every sample that finished then read values
+the fallback. Every bench now lets the fallback run for 1 ms (``optran 1 1 1 1u 1m 0``, set once
+for all simulations in the sign-off configuration), long enough for both start-ups to settle, and
+the trim bench prints how many points needed it. With 30 samples at each corner, every sample that finished then read values
 on the running state (worst 3.72 C, at tt_27C_3v3). The stability bench at ss_n40C_3v0 read a core
 phase margin of 87 degrees at a 49 kHz crossover from the 10 us snapshot, and reads 59 degrees at
 210 kHz from the settled operating point.

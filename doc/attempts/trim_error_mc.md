@@ -24,8 +24,8 @@ sweep operating point failed with a singular matrix. The worst landing was 1.547
 
 The folded-cascode sources became one W=12 L=12 device a side at 0.45 uA and the sinks W=20 L=20,
 which took the offset at the core inputs from 1.36 mV to 0.33 mV sigma over 30 mismatch draws of a
-working deck that is not kept in the project. The trim, stability, supply and stress benches now
-let ngspice's transient fallback settle for 1 ms. Sign-off run of `make test` (trim bench, 30
+working deck that is not kept in the project. Every bench now
+lets ngspice's transient fallback settle for 1 ms. Sign-off run of `make test` (trim bench, 30
 samples at each corner, schematic): worst error 3.72 C at tt_27C_3v3 (sample 2, code 66), 3.37 C at
 ss_n40C_3v0 and 3.72 C at ff_125C_3v6 (sample 2, code 65), four of 89 samples over 3.5 C, codes 39
 to 66. Sample 14 at tt_27C_3v3 gave no value: its operating point at -40 C failed after ngspice's
