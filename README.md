@@ -59,8 +59,9 @@ From the sign-off run of `make test` in CI: configuration bantos, corners tt_27C
 <!-- end of results -->
 
 The table holds no figure for the two mismatch rows, because one of their 90 runs gave no value
-(sample 14 at tt_27C_3v3, whose operating point at -40 C failed after ngspice's transient fallback
-had crawled for about 25 minutes and stopped on a singular matrix at a Q2 emitter). In the same run the other 89 samples read a worst trimmed error of 3.72 C at
+(sample 14 at tt_27C_3v3, whose sweep was stopped by the sign-off run's 30-minute limit: its operating
+point at -40 C stalls in ngspice's transient fallback, which in an earlier run stopped on a singular
+matrix at a Q2 emitter after about 25 minutes). In the same run the other 89 samples read a worst trimmed error of 3.72 C at
 tt_27C_3v3 and ff_125C_3v6 and 3.37 C at ss_n40C_3v0, against 3.5 C, and a worst landing of
 1.569 mV at ff_125C_3v6, against 1.5 mV (trim bench, schematic). Every open item, with its figure and
 reason, is in `signoff/pending`.
