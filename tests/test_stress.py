@@ -102,8 +102,8 @@ def test_missing_or_garbled_input_fails(tmp_path, waves, netlist_file, raw_file)
     assert "worst_v" not in done.stdout
 
 
-def test_missing_node_fails(tmp_path, waves):
-    text = (waves["pfet_worst"]).read_text().replace("v(n3)", "v(other)")
+def test_missing_node_fails(tmp_path):
+    text = ascii_raw(PFET_WORST).replace("v(n3)", "v(other)")
     (tmp_path / "other.raw").write_text(text)
     with pytest.raises(stress.StressError):
         stress.worst(netlist.devices(CASES / "stress_pair.sp"), raw.read(tmp_path / "other.raw"))
@@ -132,7 +132,7 @@ def test_phase_windows_pick_their_own_worst(tmp_path, waves):
 
 
 def test_phase_over_operating_points_only(tmp_path, waves):
-    text = (waves["nfet_worst"]).read_text()
+    text = ascii_raw(NFET_WORST)
     op = re.sub(r"(?m)^Plotname: .*$", "Plotname: Operating Point", text)
     op = op.replace("\ttime\ttime", "\tv(n0)\tvoltage")
     (tmp_path / "op.raw").write_text(op)
