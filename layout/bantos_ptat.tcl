@@ -114,7 +114,7 @@ proc draw_tracks {} {
 }
 
 # Generate the devices
-device ptat_mb sky130_fd_pr__pfet_01v8 {w 10 l 10 nf 4}
+device ptat_mb sky130_fd_pr__pfet_01v8 {w 10 l 10 nf 2}
 device ptat_mp sky130_fd_pr__pfet_01v8 {w 5 l 2 nf 2}
 device ptat_mst sky130_fd_pr__pfet_01v8 {w 0.42 l 2 nf 1}
 device ptat_mt sky130_fd_pr__nfet_01v8 {w 0.42 l 2 nf 1}
@@ -133,7 +133,7 @@ device ptat_c8 sky130_fd_pr__cap_mim_m3_1 {w 8 l 8}
 # then lies at (k - fingers / 2) * (l + 0.29) from the centre, and the lower gate contact strip
 # 0.32 um (pfet) or 0.275 um (nfet) below the diffusion.
 set shapes {
-    ptat_mb  {p 4 10 10}
+    ptat_mb  {p 2 10 10}
     ptat_mp  {p 2 2 5}
     ptat_mst {p 1 2 0.42}
     ptat_mt  {n 1 2 0.42}
@@ -188,17 +188,17 @@ proc transistor {cell x y columns gate {up {}}} {
 }
 
 # Place the branch devices between two dummies
+# Each branch device is two halves of 20/10 in wells of their own, in the order 1 2 3 3 2 1, so
+# that the three share one centroid.
 puts "placing transistors"
-set x 25.0
-foreach {columns gate up} {
-    {vddh vddh vddh vddh vddh} vddh {}
-    {src1 drn1 src1 drn1 src1} vg src1
-    {src2 drn2 src2 drn2 src2} vg src2
-    {src3 drn3 src3 drn3 src3} vg src3
-    {vddh vddh vddh vddh vddh} vddh {}
-} {
-    transistor ptat_mb $x $row_y $columns $gate $up
-    set x [expr {$x + 45.0}]
+set x 14.0
+foreach branch {0 1 2 3 3 2 1 0} {
+    if {$branch == 0} {
+        transistor ptat_mb $x $row_y {vddh vddh vddh} vddh
+    } else {
+        transistor ptat_mb $x $row_y [list src$branch drn$branch src$branch] vg src$branch
+    }
+    set x [expr {$x + 25.0}]
 }
 
 # Place the protection, catch and start-up tie devices
