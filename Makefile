@@ -5,8 +5,11 @@ CORNER ?= tt_27C_3v3
 BENCH ?= trim
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= python3
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: transfer sim test unit signoff pending clean
+.PHONY: transfer sim test unit layout png signoff pending clean
 
 # Typical-corner transfer: trim at 27 C and sweep -40 to 125 C
 transfer:
@@ -23,7 +26,21 @@ $(PYTHON):
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Drawn cells: each layout/CELL.tcl writes build/gds/CELL.gds
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	@echo "magic $< -> $@ (log in build/gds/$*.log)"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1
+	@test -f $@ || { tail -20 build/gds/$*.log; echo "$< wrote no $@"; exit 1; }
+
+# Pictures of the drawn cells in doc/, needs the klayout Python module
+png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(patsubst build/gds/%.gds,%,$(LAYOUTS))
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
