@@ -95,24 +95,31 @@ proc draw_units {} {
     box 0 0 0 0
 }
 
-# Draw one device cell with the kit's generator and find its terminals
-proc mos_cell {type w l} {
+# Draw one device cell with the kit's generator and find its terminals.
+# In the upper row (side 1) the gate contact is below the channel and the ring's metal above it,
+# and in the lower row (side -1) the other way round.
+proc mos_cell {type w l side} {
     global geometry
-    set name [string map {. p} "bantos_core_amp_${type}fet_w${w}_l${l}"]
+    set name [string map {. p - m} "bantos_core_amp_${type}fet_w${w}_l${l}_${side}"]
     if {[info exists geometry($name)]} {return $name}
     set kind sky130_fd_pr__${type}fet_01v8
+    set contacts [expr {$side > 0 ? {topc 0 botc 1 viagt 100 viagb 0} : {topc 1 botc 0 viagt 0 viagb 100}}]
     load $name
     draw_units
-    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] \
-        [list w $w l $l nf 1 topc 0 botc 1 viagt 100]]
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] [list w $w l $l nf 1] $contacts]
     units microns
     set diffusion [expr {$type eq "p" ? "pdiff,pdc" : "ndiff,ndc"}]
     lassign [measure $diffusion -100 -100 100 100] dx0 dy0 dx1 dy1
     set half [expr {$l / 2.0}]
     set left [measure m1 $dx0 $dy0 -$half $dy1]
     set right [measure m1 $half $dy0 $dx1 $dy1]
-    set gate [measure m1 -0.05 [expr {$dy0 - 3}] 0.05 $dy0]
-    lassign [measure m1 -0.05 $dy1 0.05 [expr {$dy1 + 3}]] - ry0 - ry1
+    if {$side > 0} {
+        set gate [measure m1 -0.05 [expr {$dy0 - 3}] 0.05 $dy0]
+        lassign [measure m1 -0.05 $dy1 0.05 [expr {$dy1 + 3}]] - ry0 - ry1
+    } else {
+        set gate [measure m1 -0.05 $dy1 0.05 [expr {$dy1 + 3}]]
+        lassign [measure m1 -0.05 [expr {$dy0 - 3}] 0.05 $dy0] - ry0 - ry1
+    }
     set ring [measure m1 -100 $ry0 100 $ry1]
     select top cell
     set bbox [select bbox]
@@ -138,23 +145,11 @@ proc cap_cell {size} {
     return $name
 }
 
-# Build every device cell first, so that the top cell is drawn in one pass
-foreach group [list $pmos_vddh $pmos_own $nmos_sub {*}$nmos_iso] {
-    foreach {name type w l left gate right body} $group {mos_cell $type $w $l}
-}
-foreach {name size top_net bottom_net} $caps {cap_cell $size}
-
-load $top
-units microns
-set cursor 0
-set stubs {}
-set highest 0
-set lowest 0
-
-# Place one transistor at the cursor and wire its local straps
-proc place_mos {name type w l left gate right body {gap 1.5}} {
-    global geometry cursor stubs highest lowest
-    set cell [mos_cell $type $w $l]
+# Place one transistor at the cursor and wire its local straps. Its drain, source and body
+# leave toward the row's outer channel, its gate toward the inner one.
+proc place_mos {side name type w l left gate right body {gap 1.5}} {
+    global geometry cursor stubs extent
+    set cell [mos_cell $type $w $l $side]
     lassign $geometry($cell) bbox leftm1 rightm1 gatem1 ring
     set tab [expr {$body ne $right}]
     set x [expr {$cursor + $gap + ($tab ? 1.2 : 0) - [lindex $bbox 0]}]
@@ -170,158 +165,239 @@ proc place_mos {name type w l left gate right body {gap 1.5}} {
     # Join gate to drain for diodes and dummies
     if {$gate eq $left} {
         set xe [expr {$right eq $left ? $rx1 : $gx0 + 0.3}]
-        rect m1 $lx0 $gy0 $xe [expr {$ly0 + 0.3}]
+        if {$side > 0} {
+            rect m1 $lx0 $gy0 $xe [expr {$ly0 + 0.3}]
+        } else {
+            rect m1 $lx0 [expr {$ly1 - 0.3}] $xe $gy1
+        }
     } else {
-        lappend stubs [list $gate [expr {($gx0 + $gx1) / 2}] [expr {($gy0 + $gy1) / 2}] down]
+        lappend stubs [list $gate [expr {($gx0 + $gx1) / 2}] [expr {($gy0 + $gy1) / 2}] inner]
     }
 
     # Tie the well or p-well ring to the source, or bring it out on a tab
     if {$tab} {
         rect m1 [expr {$qx0 - 1.2}] $qy0 [expr {$qx0 + 0.2}] $qy1
-        lappend stubs [list $body [expr {$qx0 - 0.9}] [expr {($qy0 + $qy1) / 2}] up]
-    } else {
+        lappend stubs [list $body [expr {$qx0 - 0.9}] [expr {($qy0 + $qy1) / 2}] outer]
+    } elseif {$side > 0} {
         rect m1 $rx0 [expr {$ry1 - 0.3}] $rx1 [expr {$qy0 + 0.1}]
-    }
-
-    if {$left ne $right} {
-        lappend stubs [list $left [expr {($lx0 + $lx1) / 2}] [expr {$ly1 - 0.16}] up]
-    }
-    lappend stubs [list $right [expr {($rx0 + $rx1) / 2}] [expr {$ry1 - 0.16}] up]
-
-    set cursor [expr {$x + [lindex $bbox 2]}]
-    set highest [expr {max($highest, $qy1)}]
-    set lowest [expr {min($lowest, [lindex $bbox 1], $gy0)}]
-}
-
-# Place transistors in substrate or in their n-wells
-foreach group [list $pmos_vddh $pmos_own $nmos_sub] {
-    foreach {name type w l left gate right body} $group {
-        place_mos $name $type $w $l $left $gate $right $body
-    }
-    set cursor [expr {$cursor + 1.5}]
-}
-
-# Place the isolated NMOS groups, each in deep n-well with an n-well ring on vddh.
-# The n-well must overlap the deep n-well by 0.4 um outside and 1.03 um inside.
-set cursor [expr {$cursor + 4.5}]
-foreach group $nmos_iso {
-    set start $cursor
-    foreach {name type w l left gate right body} $group {
-        place_mos $name $type $w $l $left $gate $right $body 0.8
-    }
-    set x0 [expr {$start - 1.0}]
-    set x1 [expr {$cursor + 1.8}]
-    set y0 [expr {$lowest - 1.8}]
-    set y1 [expr {$highest + 1.8}]
-    rect dnwell $x0 $y0 $x1 $y1
-    rect pwell [expr {$x0 + 1.03}] [expr {$y0 + 1.03}] [expr {$x1 - 1.03}] [expr {$y1 - 1.03}]
-    rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y0 + 1.03}]
-    rect nwell [expr {$x0 - 0.4}] [expr {$y1 - 1.03}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
-    rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x0 + 1.03}] [expr {$y1 + 0.4}]
-    rect nwell [expr {$x1 - 1.03}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
-
-    # Tap the ring at its top edge
-    set cx [expr {($x0 + $x1) / 2}]
-    set cy [expr {$y1 - 0.3}]
-    rect nsd [expr {$cx - 1.0}] [expr {$cy - 0.35}] [expr {$cx + 1.0}] [expr {$cy + 0.35}]
-    rect nsc [expr {$cx - 0.8}] [expr {$cy - 0.085}] [expr {$cx + 0.8}] [expr {$cy + 0.085}]
-    rect li [expr {$cx - 0.9}] [expr {$cy - 0.17}] [expr {$cx + 0.9}] [expr {$cy + 0.17}]
-    rect mcon [expr {$cx - 0.6}] [expr {$cy - 0.085}] [expr {$cx + 0.6}] [expr {$cy + 0.085}]
-    rect m1 [expr {$cx - 0.7}] [expr {$cy - 0.16}] [expr {$cx + 0.7}] [expr {$cy + 0.16}]
-    lappend stubs [list vddh $cx $cy up]
-    set cursor [expr {$x1 + 6.5 + 1.0}]
-}
-
-# Place the capacitors, each plate brought up on metal4 beside or above the plate
-set cursor [expr {$cursor - 4.0}]
-foreach {name size top_net bottom_net} $caps {
-    set cell [cap_cell $size]
-    lassign $geometry($cell) bbox plate bottom
-    set x [expr {$cursor + 3.0 - [lindex $bbox 0]}]
-    box values [um $x] 0um [um $x] 0um
-    getcell $cell child 0 0 parent [um $x] 0um
-    set y [expr {[lindex $bottom 3] + 2.0}]
-
-    # Lead the top plate up from its middle
-    set cx [expr {$x + ([lindex $plate 0] + [lindex $plate 2]) / 2}]
-    rect m4 [expr {$cx - 0.6}] [expr {[lindex $plate 3] - 1.0}] [expr {$cx + 0.6}] [expr {$y + 0.3}]
-    # Lead the bottom plate up from the kit's metal4 strip at its right
-    set bx [expr {$x + [lindex $bottom 2] - 0.5}]
-    rect m4 [expr {$bx - 0.25}] 0 [expr {$bx + 0.25}] [expr {$y + 0.3}]
-
-    foreach {px net} [list $cx $top_net $bx $bottom_net] {
-        square via3 $px $y 0.4
-        rect m3 [expr {$px - 0.25}] [expr {$y - 0.25}] [expr {$px + 0.25}] [expr {$y + 1.05}]
-        lappend stubs [list $net $px [expr {$y + 0.8}] up3]
-    }
-    set cursor [expr {$x + [lindex $bbox 2]}]
-    set highest [expr {max($highest, $y + 1.2)}]
-}
-
-# Assign one routing track a net in the channel above and below the row
-set up_nets {}
-set down_nets {}
-foreach stub $stubs {
-    lassign $stub net x y dir
-    if {$dir eq "down"} {
-        if {$net ni $down_nets} {lappend down_nets $net}
-    } elseif {$net ni $up_nets} {lappend up_nets $net}
-}
-if {"vbn" ni $up_nets} {lappend up_nets vbn}
-set pitch 1.0
-set top_base [expr {$highest + 3.0}]
-set bottom_base [expr {$lowest - 3.0}]
-foreach net $up_nets {set track_up($net) [expr {$top_base + $pitch * [lsearch $up_nets $net]}]}
-foreach net $down_nets {set track_down($net) [expr {$bottom_base - $pitch * [lsearch $down_nets $net]}]}
-
-# Run each stub on metal2 to its track
-foreach stub $stubs {
-    lassign $stub net x y dir
-    if {$dir eq "down"} {
-        set t $track_down($net)
-        rect m2 [expr {$x - 0.13}] [expr {$t - 0.2}] [expr {$x + 0.13}] $y
     } else {
-        set t $track_up($net)
-        rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$t + 0.2}]
+        rect m1 $rx0 [expr {$qy1 - 0.1}] $rx1 [expr {$ry0 + 0.3}]
     }
-    if {$dir eq "up3"} {square via2 $x $y 0.4} else {square via1 $x $y 0.32}
-    square via2 $x $t 0.4
-    lappend span($net,$dir) $x
+
+    # Land the drain and source at the strap end that faces the outer channel
+    set end [expr {$side > 0 ? $ly1 - 0.16 : $ly0 + 0.16}]
+    if {$left ne $right} {
+        lappend stubs [list $left [expr {($lx0 + $lx1) / 2}] $end outer]
+    }
+    lappend stubs [list $right [expr {($rx0 + $rx1) / 2}] $end outer]
+
+    set cursor [expr {$x + [lindex $bbox 2]}]
+    lassign $extent y0 y1
+    set extent [list [expr {min($y0, [lindex $bbox 1])}] [expr {max($y1, [lindex $bbox 3])}]]
 }
 
-# Join the two tracks of a net that has both, past the right end of the row
-set link [expr {$cursor + 3.0}]
-foreach net $down_nets {
-    if {![info exists track_up($net)]} continue
-    rect m2 [expr {$link - 0.13}] $track_down($net) [expr {$link + 0.13}] $track_up($net)
-    square via2 $link $track_down($net) 0.4
-    square via2 $link $track_up($net) 0.4
-    lappend span($net,up) $link
-    lappend span($net,down) $link
-    set link [expr {$link + 1.0}]
+# Draw one row of devices into its own cell and return its wires still to be routed
+proc draw_row {cell side groups isolated capacitors} {
+    global geometry cursor stubs extent
+    load $cell
+    units microns
+    set cursor 0
+    set stubs {}
+
+    # Place transistors in substrate or in their n-wells
+    foreach group $groups {
+        set extent {0 0}
+        foreach {name type w l left gate right body} $group {
+            place_mos $side $name $type $w $l $left $gate $right $body
+        }
+        set cursor [expr {$cursor + 1.5}]
+    }
+
+    # Place the isolated NMOS groups, each in deep n-well with an n-well ring on vddh.
+    # The n-well must overlap the deep n-well by 0.4 um outside and 1.03 um inside,
+    # and a deep n-well keeps 6.3 um from the next and 4.5 um from any other n-well.
+    if {[llength $isolated]} {set cursor [expr {$cursor + 4.5}]}
+    foreach group $isolated {
+        set start $cursor
+        set extent {0 0}
+        foreach {name type w l left gate right body} $group {
+            place_mos $side $name $type $w $l $left $gate $right $body 0.8
+        }
+        lassign $extent y0 y1
+        set x0 [expr {$start - 1.0}]
+        set x1 [expr {$cursor + 1.8}]
+        set y0 [expr {$y0 - 1.8}]
+        set y1 [expr {$y1 + 1.8}]
+        rect dnwell $x0 $y0 $x1 $y1
+        rect pwell [expr {$x0 + 1.03}] [expr {$y0 + 1.03}] [expr {$x1 - 1.03}] [expr {$y1 - 1.03}]
+        rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y0 + 1.03}]
+        rect nwell [expr {$x0 - 0.4}] [expr {$y1 - 1.03}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+        rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x0 + 1.03}] [expr {$y1 + 0.4}]
+        rect nwell [expr {$x1 - 1.03}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+
+        # Tap the ring on its outer edge
+        set cx [expr {($x0 + $x1) / 2}]
+        set cy [expr {$side > 0 ? $y1 - 0.3 : $y0 + 0.3}]
+        rect nsd [expr {$cx - 1.0}] [expr {$cy - 0.35}] [expr {$cx + 1.0}] [expr {$cy + 0.35}]
+        rect nsc [expr {$cx - 0.8}] [expr {$cy - 0.085}] [expr {$cx + 0.8}] [expr {$cy + 0.085}]
+        rect li [expr {$cx - 0.9}] [expr {$cy - 0.17}] [expr {$cx + 0.9}] [expr {$cy + 0.17}]
+        rect mcon [expr {$cx - 0.6}] [expr {$cy - 0.085}] [expr {$cx + 0.6}] [expr {$cy + 0.085}]
+        rect m1 [expr {$cx - 0.7}] [expr {$cy - 0.16}] [expr {$cx + 0.7}] [expr {$cy + 0.16}]
+        lappend stubs [list vddh $cx $cy outer]
+        set cursor [expr {$x1 + 6.5 + 1.0}]
+    }
+
+    # Place the capacitors, both plates led up on metal4 toward the inner channel
+    if {[llength $isolated]} {set cursor [expr {$cursor - 4.0}]}
+    foreach {name size top_net bottom_net} $capacitors {
+        set cell [cap_cell $size]
+        lassign $geometry($cell) bbox plate bottom
+        set x [expr {$cursor + 3.0 - [lindex $bbox 0]}]
+        box values [um $x] 0um [um $x] 0um
+        getcell $cell child 0 0 parent [um $x] 0um
+        set y [expr {[lindex $bottom 3] + 2.0}]
+
+        # Lead the top plate from its middle and the bottom plate from the kit's strip at its right
+        set cx [expr {$x + ([lindex $plate 0] + [lindex $plate 2]) / 2}]
+        rect m4 [expr {$cx - 0.6}] [expr {[lindex $plate 3] - 1.0}] [expr {$cx + 0.6}] [expr {$y + 0.3}]
+        set bx [expr {$x + [lindex $bottom 2] - 0.26}]
+        rect m4 [expr {$bx - 0.24}] 0 [expr {$bx + 0.24}] [expr {$y + 0.3}]
+
+        # Step down to metal2 above the plate, 1.34 um clear of the MIM layer
+        foreach {px net} [list $cx $top_net $bx $bottom_net] {
+            square via3 $px $y 0.4
+            rect m3 [expr {$px - 0.25}] [expr {$y - 0.25}] [expr {$px + 0.25}] [expr {$y + 1.05}]
+            lappend stubs [list $net $px [expr {$y + 0.8}] inner3]
+        }
+        set cursor [expr {$x + [lindex $bbox 2]}]
+    }
+
+    select top cell
+    set bbox [select bbox]
+    select clear
+    return [list $bbox $stubs]
 }
 
-# Draw the tracks on metal3
+# Build every device cell first, so that each row is drawn in one pass
+foreach group [list $pmos_vddh $pmos_own] {
+    foreach {name type w l left gate right body} $group {mos_cell $type $w $l 1}
+}
+foreach group [list $nmos_sub {*}$nmos_iso] {
+    foreach {name type w l left gate right body} $group {mos_cell $type $w $l -1}
+}
+foreach {name size top_net bottom_net} $caps {cap_cell $size}
+
+# Draw the PMOS row and the NMOS and capacitor row
+lassign [draw_row ${top}_pmos 1 [list $pmos_vddh $pmos_own] {} {}] pmos_box pmos_stubs
+lassign [draw_row ${top}_nmos -1 [list $nmos_sub] $nmos_iso $caps] nmos_box nmos_stubs
+
+# Give each net one track in each channel it uses: above the PMOS row for its drains, below
+# it for its gates, above the NMOS row for its gates and the capacitors, below it for its drains
+set pitch 0.8
+set clearance 2.5
+set channels {top pmos_gate nmos_gate bottom}
+foreach channel $channels {set nets($channel) {}}
+foreach {row stubs} [list pmos $pmos_stubs nmos $nmos_stubs] {
+    foreach stub $stubs {
+        lassign $stub net x y dir
+        set channel [expr {$dir eq "outer" ? ($row eq "pmos" ? "top" : "bottom") : "${row}_gate"}]
+        if {$net ni $nets($channel)} {lappend nets($channel) $net}
+    }
+}
+if {"vbn" ni $nets(top)} {lappend nets(top) vbn}
+proc channel_span {count} {expr {$::pitch * ([llength $count] - 1)}}
+
+set base(top) [expr {[lindex $pmos_box 3] + $clearance}]
+set step(top) 1
+set base(pmos_gate) [expr {[lindex $pmos_box 1] - $clearance}]
+set step(pmos_gate) -1
+set nmos_gate_top [expr {$base(pmos_gate) - [channel_span $nets(pmos_gate)] - 1.5}]
+set base(nmos_gate) [expr {$nmos_gate_top - [channel_span $nets(nmos_gate)]}]
+set step(nmos_gate) 1
+set nmos_y [expr {$base(nmos_gate) - $clearance - [lindex $nmos_box 3]}]
+set base(bottom) [expr {$nmos_y + [lindex $nmos_box 1] - $clearance}]
+set step(bottom) -1
+foreach channel $channels {
+    foreach net $nets($channel) {
+        set track($channel,$net) [expr {$base($channel) + $step($channel) * $pitch * [lsearch $nets($channel) $net]}]
+    }
+}
+
+# Place both rows in the top cell
+load $top
+units microns
+box values 0um 0um 0um 0um
+getcell ${top}_pmos child 0 0 parent 0um 0um
+box values 0um [um $nmos_y] 0um [um $nmos_y]
+getcell ${top}_nmos child 0 0 parent 0um [um $nmos_y]
+
+# Run each wire on metal2 to its track
+foreach {row stubs offset} [list pmos $pmos_stubs 0 nmos $nmos_stubs $nmos_y] {
+    foreach stub $stubs {
+        lassign $stub net x y dir
+        set y [expr {$y + $offset}]
+        set channel [expr {$dir eq "outer" ? ($row eq "pmos" ? "top" : "bottom") : "${row}_gate"}]
+        set t $track($channel,$net)
+        set reach [expr {$t > $y ? $t + 0.2 : $t - 0.2}]
+        rect m2 [expr {$x - 0.13}] [expr {min($y, $reach)}] [expr {$x + 0.13}] [expr {max($y, $reach)}]
+        if {$dir eq "inner3"} {square via2 $x $y 0.4} else {square via1 $x $y 0.32}
+        square via2 $x $t 0.4
+        lappend span($channel,$net) $x
+    }
+}
+
+# Join the tracks of a net on whichever side of both rows is nearer to its wires
 set left_end -3.0
-# Give every track at least 1 um of length for the metal3 area rule
-foreach net $up_nets {
-    set xs [list $left_end [expr {$left_end + 1.0}]]
-    foreach dir {up up3} {
-        if {[info exists span($net,$dir)]} {lappend xs {*}$span($net,$dir)}
-    }
-    set t $track_up($net)
-    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$t - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$t + 0.2}]
+set middle [expr {max([lindex $pmos_box 2], [lindex $nmos_box 2]) / 2}]
+set right_link [expr {2 * $middle + 3.0}]
+set left_link [expr {$left_end - 1.5}]
+set all_nets {}
+foreach channel $channels {
+    foreach net $nets($channel) {if {$net ni $all_nets} {lappend all_nets $net}}
 }
-foreach net $down_nets {
-    set xs [concat $span($net,down) $left_end]
-    set t $track_down($net)
-    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$t - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$t + 0.2}]
+foreach net $all_nets {
+    set ys {}
+    set xs {}
+    foreach channel $channels {
+        if {![info exists track($channel,$net)]} continue
+        lappend ys $track($channel,$net) $channel
+        if {[info exists span($channel,$net)]} {lappend xs {*}$span($channel,$net)}
+    }
+    if {[llength $ys] < 4} continue
+    if {[tcl::mathop::+ {*}$xs] / [llength $xs] < $middle} {
+        set link $left_link
+        set left_link [expr {$left_link - 1.0}]
+    } else {
+        set link $right_link
+        set right_link [expr {$right_link + 1.0}]
+    }
+    set levels [dict keys $ys]
+    rect m2 [expr {$link - 0.13}] [tcl::mathfunc::min {*}$levels] [expr {$link + 0.13}] [tcl::mathfunc::max {*}$levels]
+    foreach {t channel} $ys {
+        square via2 $link $t 0.4
+        lappend span($channel,$net) $link
+    }
 }
 
-# Label the ports at the left end of their tracks
+# Draw the tracks on metal3, a port's from the left end where it is labelled.
+# Each is at least 1 um long for the metal3 area rule.
+foreach channel $channels {
+    foreach net $nets($channel) {
+        set xs [expr {[info exists span($channel,$net)] ? $span($channel,$net) : $left_end}]
+        if {$net in $ports} {lappend xs $left_end}
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs], $x0 + 1.0)}]
+        set t $track($channel,$net)
+        rect m3 [expr {$x0 - 0.2}] [expr {$t - 0.2}] [expr {$x1 + 0.2}] [expr {$t + 0.2}]
+    }
+}
+
+# Label the ports at the left end of their first track
 set index 1
 foreach net $ports {
-    set t [expr {[info exists track_up($net)] ? $track_up($net) : $track_down($net)}]
+    foreach channel $channels {
+        if {[info exists track($channel,$net)]} {set t $track($channel,$net); break}
+    }
     box values [um [expr {$left_end - 0.2}]] [um [expr {$t - 0.2}]] [um [expr {$left_end + 0.2}]] [um [expr {$t + 0.2}]]
     label $net c metal3
     port make $index
@@ -330,7 +406,7 @@ foreach net $ports {
 
 # Write the layout
 select top cell
-puts "bantos_core_amp: [llength $stubs] wires, box [select bbox] um"
+puts "bantos_core_amp: [llength $pmos_stubs] + [llength $nmos_stubs] wires, box [select bbox] um"
 file mkdir [file dirname $gds]
 gds write $gds
 quit -noprompt
