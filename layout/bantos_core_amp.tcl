@@ -3,7 +3,7 @@
 set top bantos_core_amp
 set gds build/gds/$top.gds
 
-# Device row, left to right: name type w l left gate right body.
+# Devices, left to right in their rows: name type w l left gate right body.
 # A wide device is split into parallel units, which LVS merges again.
 set pmos_vddh {
     tail_a  p 24 4   t1   vbp    vddh vddh
@@ -304,8 +304,16 @@ foreach {row stubs} [list pmos $pmos_stubs nmos $nmos_stubs] {
         if {$net ni $nets($channel)} {lappend nets($channel) $net}
     }
 }
-if {"vbn" ni $nets(top)} {lappend nets(top) vbn}
-proc channel_span {count} {expr {$::pitch * ([llength $count] - 1)}}
+
+# Give a port that no device uses (vbn) a track of its own for its label
+foreach net $ports {
+    set used 0
+    foreach channel $channels {if {$net in $nets($channel)} {set used 1}}
+    if {!$used} {lappend nets(top) $net}
+}
+
+# Stack the channels and the NMOS row below the PMOS row
+proc channel_span {names} {expr {$::pitch * ([llength $names] - 1)}}
 
 set base(top) [expr {[lindex $pmos_box 3] + $clearance}]
 set step(top) 1
