@@ -4,12 +4,15 @@ set top bantos_core_amp
 set gds build/gds/$top.gds
 
 # Devices, left to right in their rows: name type w l left gate right body.
-# A wide device is split into parallel units, which LVS merges again.
+# A wide device is split into parallel units, which LVS merges again. The input pair, the
+# sources and the sinks are laid out as common-centroid rows of units.
 set pmos_vddh {
     tail_a  p 24 4   t1   vbp    vddh vddh
     tail_b  p 24 4   t1   vbp    vddh vddh
-    srcl    p 12 12  xl   vbp    vddh vddh
-    srcr    p 12 12  xr   vbp    vddh vddh
+    srcl_a  p 6  12  xl   vbp    vddh vddh
+    srcr_a  p 6  12  xr   vbp    vddh vddh
+    srcr_b  p 6  12  xr   vbp    vddh vddh
+    srcl_b  p 6  12  xl   vbp    vddh vddh
     vcns    p 8  4   xv   vbp    vddh vddh
     clampg  p 1  0.5 vg   pdp_b  vddh vddh
     casur_a p 20 1   vg   vpbias xr   vddh
@@ -41,8 +44,10 @@ set pmos_own {
 set nmos_sub {
     casl     n 10 1  pl   vcn    fl   vss
     casr     n 10 1  pr   vcn    fr   vss
-    sinkl    n 20 20 fl   pl     vss  vss
-    sinkr    n 20 20 fr   pl     vss  vss
+    sinkl_a  n 10 20 fl   pl     vss  vss
+    sinkr_a  n 10 20 fr   pl     vss  vss
+    sinkr_b  n 10 20 fr   pl     vss  vss
+    sinkl_b  n 10 20 fl   pl     vss  vss
     vcnd     n 1  20 vcn  vcn    vss  vss
     clampm   n 1  1  pl   pdn    vss  vss
     clampc   n 1  1  vcn  pdn    vss  vss
