@@ -11,11 +11,14 @@ from . import trim
 TRIM_TEMP = 27.0
 TEMPERATURES = range(-40, 126, 15)
 SAME_SAMPLE_UV = 1.0    # the two runs of one sample must read the same at code 64
+SETTLE_US = 80          # each reading ends a power-up transient of this length
+WINDOW_US = 5           # and averages vout over its last microseconds
+SETTLED_MV = 0.3        # largest change between the last two windows, 0.05 C
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|no convergence")
 
 CIRCUIT = """\
-* supplies
-vvddh vddh 0 {{vdd}}
+* supplies, VDDH ramped from 0 in 10 us as at power-up
+vvddh vddh 0 pwl(0 0 10u {{vdd}})
 vvddl vddl 0 {{vddl}}
 
 * power-down and trim pins through 1 kOhm
@@ -63,6 +66,30 @@ def _simulate(folder, name, deck):
     return log
 
 
+def _reading(name):
+    """Control lines that power the sensor up and print vout and its change over the last two windows."""
+    end, start, early = SETTLE_US, SETTLE_US - WINDOW_US, SETTLE_US - 4 * WINDOW_US
+    return "\n".join([
+        f"tran 100n {end}u 0 200n",
+        f"meas tran last avg v(vout) from={start}u to={end}u",
+        f"meas tran earlier avg v(vout) from={early}u to={early + WINDOW_US}u",
+        f"let {name} = last", f"let {name}_drift = abs(last - earlier)*1e3",
+        f"print {name}", f"print {name}_drift",
+    ])
+
+
+def _drifts(log):
+    return [float(value) for value in re.findall(r"(?m)^\S+_drift\s*=\s*(\S+)\s*$", log)]
+
+
+def _settled(log, name):
+    """The reading of name, after checking that vout had settled before it was taken."""
+    drift = _value(log, f"{name}_drift")
+    if drift > SETTLED_MV:
+        raise BenchError(f"vout still moved by {drift:.3f} mV at the end of the {SETTLE_US} us run for {name}")
+    return _value(log, name)
+
+
 def _value(log, name):
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
     if len(found) != 1:
@@ -75,7 +102,7 @@ def _value(log, name):
 
 def _sweep(log):
     """[(temp, vout)] from the log of the temperature loop."""
-    rows = re.findall(r"(?m)^sweep_temp (\S+)\s*\nvout_at\s*=\s*(\S+)\s*$", log)
+    rows = re.findall(r"(?ms)^sweep_temp (\S+)\s*$(?:(?!^sweep_temp ).)*?^vout_at\s*=\s*(\S+)\s*$", log)
     temperatures = [float(temp) for temp, _ in rows]
     if temperatures != [float(temp) for temp in TEMPERATURES]:
         raise BenchError(f"the temperature loop gave {len(rows)} of {len(TEMPERATURES)} points")
@@ -89,8 +116,8 @@ def run(folder):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Read the output at code 64 and 27 C
-    log = _simulate(folder, "read", _deck("trim bench: reading at code 64", trim.MIDSCALE, "op\nlet vout_read = v(vout)\nprint vout_read"))
-    untrimmed = _value(log, "vout_read")
+    log = _simulate(folder, "read", _deck("trim bench: reading at code 64", trim.MIDSCALE, _reading("vout_read")))
+    untrimmed = _settled(log, "vout_read")
     print(f"vout_untrimmed = {untrimmed:.6f}", flush=True)
 
     # Choose the code; a core that never started fails here
@@ -99,18 +126,17 @@ def run(folder):
 
     # Read again at code 64, apply the code, read, and sweep temperature
     control = "\n".join([
-        "op", "let vout_check = v(vout)", "print vout_check",
+        _reading("vout_check"),
         *(f"alter vt{bit} dc = {((code >> bit) & 1) * float(os.environ.get('SIGNOFF_VDDL', '1.8')):g}" for bit in range(7)),
-        "op", "let vout_trimmed = v(vout)", "print vout_trimmed",
-        # A fresh operating point at each temperature: continuation from the last one can jump to another solution
+        _reading("vout_trimmed"),
         f"foreach celsius {' '.join(str(temp) for temp in TEMPERATURES)}",
-        "option temp=$celsius", "op", "let vout_at = v(vout)", 'echo "sweep_temp $celsius"', "print vout_at", "end",
+        "option temp=$celsius", 'echo "sweep_temp $celsius"', _reading("vout_at"), "end",
     ])
     log = _simulate(folder, "sweep", _deck(f"trim bench: code {code} and temperature sweep", trim.MIDSCALE, control))
-    check = _value(log, "vout_check")
+    check = _settled(log, "vout_check")
     if abs(check - untrimmed) > SAME_SAMPLE_UV * 1e-6:
         raise BenchError(f"the second run read {check:.7f} V at code 64, the first {untrimmed:.7f} V: not the same sample")
-    trimmed = _value(log, "vout_trimmed")
+    trimmed = _settled(log, "vout_trimmed")
     landing = abs(trimmed - trim.ideal(TRIM_TEMP)) * 1e3
     print(f"vout_trimmed = {trimmed:.6f}")
     print(f"landing_mv = {landing:.4f}")
@@ -122,9 +148,12 @@ def run(folder):
     worst = max(errors, key=lambda pair: abs(pair[1]))
     print(f"error_c = {abs(worst[1]):.4f}")
     print(f"trim: worst error {worst[1]:+.3f} C at {worst[0]:g} C with code {code}")
-    fallbacks = log.count("Transient op finished")
-    if fallbacks:
-        print(f"trim: {fallbacks} operating points of the sweep run converged only by ngspice's transient fallback")
+    drift = max(_drifts(log))
+    if drift > SETTLED_MV:
+        raise BenchError(f"vout still moved by {drift:.3f} mV at the end of a run of the temperature sweep")
+    print(f"settle_mv = {drift:.4f}")
+    fallbacks = log.count("Transient op started")
+    print(f"fallback_ops = {fallbacks}")
 
 
 def main():

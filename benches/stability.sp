@@ -31,7 +31,7 @@ xtrim vddl 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vptat bantos_trim
 xbuffer vddh 0 vnbias vpbias vpcas pdn pdn_b pdp pdp_b vbp vbn vptat inm fb vout bantos_buffer
 
 * wire loads as in cell bantos
-xwires 0 vnbias vpbias vpcas vpcas2 pdn pdn_b pdp pdp_b vbp vbn vg vptat vout bantos_wires
+xwires 0 vnbias vpbias vpcas vpcas2 pdn pdn_b pdp pdp_b vbp vbn vptat vout bantos_wires
 
 * Tian probes: the voltage source points from the loop's input node to its driver
 vprobe_core vg vg_amp dc 0 ac 0

@@ -19,5 +19,5 @@ xtrim vddl vss trim6 trim5 trim4 trim3 trim2 trim1 trim0 vptat bantos_trim
 xbuffer vddh vss vnbias vpbias vpcas pdn pdn_b pdp pdp_b vbp vbn vptat fb fb vout bantos_buffer
 
 * estimated wire loads, shared with the stability testbench
-xwires vss vnbias vpbias vpcas vpcas2 pdn pdn_b pdp pdp_b vbp vbn vg vptat vout bantos_wires
+xwires vss vnbias vpbias vpcas vpcas2 pdn pdn_b pdp pdp_b vbp vbn vptat vout bantos_wires
 .ends bantos

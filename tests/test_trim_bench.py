@@ -7,7 +7,8 @@ from bantos.trim_bench import BenchError, TEMPERATURES
 
 
 def sweep_log(values):
-    return "".join(f"Note: op\nsweep_temp {temp}\nvout_at = {value}\n" for temp, value in values)
+    return "".join(f"sweep_temp {temp}\nlast                =  {value}\nvout_at = {value}\nvout_at_drift = 0.01\n"
+                   for temp, value in values)
 
 
 def test_reads_one_value():
@@ -38,3 +39,24 @@ def test_short_or_garbled_sweep_fails():
 def test_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert trim_bench.main() == 1
+
+
+def test_point_without_reading_is_not_paired_with_the_next():
+    values = [(temp, 1.8) for temp in TEMPERATURES]
+    log = sweep_log(values).replace("vout_at = 1.8\n", "", 1)
+    with pytest.raises(BenchError):
+        trim_bench._sweep(log)
+
+
+def test_settled_reading_passes_and_moving_one_fails():
+    assert trim_bench._settled("vout_read = 1.81\nvout_read_drift = 0.02\n", "vout_read") == pytest.approx(1.81)
+    with pytest.raises(BenchError):
+        trim_bench._settled("vout_read = 1.81\nvout_read_drift = 0.6\n", "vout_read")
+    with pytest.raises(BenchError):
+        trim_bench._settled("vout_read = 1.81\n", "vout_read")
+
+
+def test_reading_averages_the_last_window():
+    lines = trim_bench._reading("vout_read")
+    assert "tran 100n 80u" in lines
+    assert "from=75u to=80u" in lines and "from=60u to=65u" in lines
