@@ -9,14 +9,14 @@ PYTHON_EXE ?= python3
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: transfer sim test unit layout png signoff pending clean
+.PHONY: transfer sim test unit layout png crossings signoff pending clean
 
 # Typical-corner transfer: trim at 27 C and sweep -40 to 125 C
-transfer:
+transfer: layout
 	signoff sim signoff/bantos.toml trim --corner $(CORNER) --samples 0
 
 # One bench at one corner, for example: make sim BENCH=stress CORNER=ff_125C_3v6
-sim:
+sim: layout
 	signoff sim signoff/bantos.toml $(BENCH) --corner $(CORNER) --samples 0
 
 $(PYTHON):
@@ -39,6 +39,16 @@ build/gds/%.gds: layout/%.tcl
 # Pictures of the drawn cells in doc/, needs the klayout Python module
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(patsubst build/gds/%.gds,%,$(LAYOUTS))
+
+# Every testbench at the crossings of the ranges, four at a time, outside CI; logs in build/crossings
+CROSSINGS := ss_n40C_3v0 ff_125C_3v0 ff_n40C_3v6 ss_125C_3v0 ff_reshigh_n40C_3v6 ss_reslow_125C_3v0
+CROSSING_BENCHES := power supply stability trim stress
+crossings: layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+		xargs -P 4 -n 2 sh -c 'echo "crossings: $$0 at $$1"; signoff sim crossings/bantos.toml $$0 --corner $$1 --samples 0 \
+			--out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1 || true'
+	@cat build/crossings/*.log | grep -E '^(row|[a-z]+ [a-z0-9_]+C_3v[06]|[a-z]+ [a-z0-9_]+ vdd)' || true
 
 signoff: layout
 	@for config in $(CONFIGS); do \
