@@ -22,17 +22,14 @@ thresholds.
 
 Fix
 ---
-The circuit still needs the fallback at some temperatures. The bias start-up was rebuilt for stress
-(see bias-startup-float.rst), and every sample still takes 1 to 8 of its 14 operating points from
-the fallback. Every bench now lets the fallback run for 1 ms (``optran 1 1 1 1u 1m 0``, set once
-for all simulations in the sign-off configuration), long enough for both start-ups to settle, and
-the trim bench prints how many points needed it. With 30 samples at each corner, every sample that finished then read values
-on the running state (worst 3.72 C, at tt_27C_3v3). The stability bench at ss_n40C_3v0 read a core
-phase margin of 87 degrees at a 49 kHz crossover from the 10 us snapshot, and reads 59 degrees at
-210 kHz from the settled operating point.
+The trim bench no longer takes its readings from operating points. Each reading ends an 80 us
+transient in which VDDH ramps from 0 V in 10 us, as at power-up, so the start-ups act as they do on
+silicon and no reading rests on ngspice's fallback. vout is averaged over the last 5 us, and the
+bench fails when that average differs by more than 0.3 mV (0.05 C) from the one 15 us earlier, so an
+unsettled sensor gives no figure instead of a wrong one. Every other testbench prints how many
+operating points needed the fallback (figure fallback_ops, from the run's log).
 
-Sample 14 at tt_27C_3v3 does not finish. At -40 C source stepping fails, and the fallback crawls
-for about 25 minutes and stops with a singular matrix at a Q2 emitter (timestep too small), or is
-stopped by the sign-off run's time limit first, so the sample gives no value. Starting the fallback from
-a 10 us supply ramp instead (``optran 1 0 0 1u 1m 10u``) finished that sample in 22 s but read 0 V at
-80 C, so it was not kept. An operating point that converges without the fallback is still open.
+With this bench all 30 samples at tt_27C_3v3 finished, sample 14 among them, with no fallback and
+an output still moving by at most 0.04 mV, in 20 to 28 s each (`signoff sim signoff/bantos.toml trim
+--corner tt_27C_3v3 --samples 30`, extracted core). The nominal figures at the three corners agree
+with the former operating points within 0.01 C.
