@@ -118,13 +118,14 @@ xclampmirrorp mirrorp pdp_b vddh vddh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 
 xclampmiller miller pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampmirror mirror pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Tie the pair and its drains to the half-supply taps. The nodes tail, up, down
+* Tie the pair and its drains to vpbias. Drain ties at vnbias would join the two taps through
+* the conducting input pair, so that any edge on one tap pulls the other. The nodes tail, up, down
 * and bottom_low get no tie: their own cascodes hold each within a threshold
 * of the cascode gate, nearer the running level, so no charge is thrown into a tap.
 * Their capacitors (xsteady) keep wake-up edges from coupling them past 1.95 V.
 xtiepair pair pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtieinp drain_inp tiegate vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtieinm drain_inm tiegate vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtieinp drain_inp tiegate vpbias vpbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtieinm drain_inm tiegate vpbias vpbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pair cascode gate, vnbias in power-down
 * Both edges are slow. At the power-down edge the cascodes close over about 0.2 us,

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Write cells/bantos_divider.spice, the tap divider, from one unit resistor and one unit capacitor."""
+"""Write cells/bantos_divider.spice, the tap divider and its followers."""
 
 from pathlib import Path
 
 # unit resistor, about 100 kOhm
 RES_W = 0.69
 RES_L = 211
+# narrow reference resistor unit, about 190 kOhm
+REF_RES_W = 0.35
+REF_RES_L = 211
 # unit capacitor, about 2.5 pF
 CAP_SIDE = 35.35
 
@@ -13,25 +16,67 @@ CAP_SIDE = 35.35
 TOP_UNITS = 9
 MID_UNITS = 3
 BOTTOM_UNITS = 6
-# units in parallel between the tap and vpbias
-VPBIAS_UNITS = 8
 # unit capacitors across each section, inverse to its resistance
-TOP_CAPS = 4
-MID_CAPS = 12
-BOTTOM_CAPS = 6
+TOP_CAPS = 2
+MID_CAPS = 6
+BOTTOM_CAPS = 3
+
+# reference current, about 0.09 uA at 3.3 V from about 21 MOhm
+REF_UNITS = 110
+
+# unit devices, so that every ratio is a count of equal instances
+MIRROR_W = 1
+MIRROR_L = 8
+REF_DEVICES = 4
+FOLLOWER_N_W = 1.5
+FOLLOWER_P_W = 3
+FOLLOWER_L = 1
+FOLLOWER_DEVICES = 3
+
+# gate capacitors, about 0.1 pF, twice the follower gates
+GATE_CAP_SIDE = 7
+
+# output capacitors, split between the rails in the ratio of each tap
+HALF_CAPS = 4
+CAS_CAPS_HIGH = 2
+CAS_CAPS_LOW = 4
 
 
-def resistor(name, top, bottom):
-    return f"x{name} {top} {bottom} vss sky130_fd_pr__res_high_po w={RES_W} l={RES_L}"
+def resistor(name, top, bottom, width=RES_W, length=RES_L):
+    return f"x{name} {top} {bottom} vss sky130_fd_pr__res_high_po w={width} l={length}"
 
 
-def capacitor(name, top, bottom):
-    return f"x{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={CAP_SIDE} l={CAP_SIDE}"
+def capacitor(name, top, bottom, side=CAP_SIDE):
+    return f"x{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}"
 
 
-def section(prefix, top, bottom, units):
+def mos(name, kind, drain, gate, source, body, width, length):
+    area = round(width * 0.29, 4)
+    perimeter = round(2 * width + 0.58, 4)
+    return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 w={width} l={length} "
+            f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+
+
+def chain(prefix, top, bottom, units, width=RES_W, length=RES_L):
     nodes = [top] + [f"{prefix}{i}" for i in range(1, units)] + [bottom]
-    return [resistor(f"r{prefix}{i}", nodes[i], nodes[i + 1]) for i in range(units)]
+    return [resistor(f"r{prefix}{i}", nodes[i], nodes[i + 1], width, length) for i in range(units)]
+
+
+def mirror(name, kind, drain, gate, source, count=1):
+    return [mos(f"{name}{i}", kind, drain, gate, source, source, MIRROR_W, MIRROR_L) for i in range(count)]
+
+
+def follower(name, kind, drain, gate, source, count=1):
+    width = FOLLOWER_N_W if kind == "nfet" else FOLLOWER_P_W
+    return [mos(f"{name}{i}", kind, drain, gate, source, source, width, FOLLOWER_L) for i in range(count)]
+
+
+def class_ab(name, output, extra=0):
+    """The NMOS half carries extra units for a steady load of that many leg currents per unit."""
+    return [
+        *follower(f"{name}up", "nfet", "vddh", "upper_gate", output, FOLLOWER_DEVICES + extra),
+        *follower(f"{name}down", "pfet", "vss", "lower_gate", output, FOLLOWER_DEVICES),
+    ]
 
 
 def main():
@@ -41,21 +86,55 @@ def main():
         ".subckt bantos_divider vddh vss vnbias vpbias vpcas vpcas2",
         "",
         "* string, 100 kOhm units",
-        *section("top", "vddh", "vnbias", TOP_UNITS),
-        *section("mid", "vnbias", "vpcas", MID_UNITS),
-        *section("bot", "vpcas", "vpcas2", BOTTOM_UNITS // 2),
-        *section("low", "vpcas2", "vss", BOTTOM_UNITS // 2),
+        *chain("top", "vddh", "half", TOP_UNITS),
+        *chain("mid", "half", "third", MID_UNITS),
+        *chain("bot", "third", "vpcas2", BOTTOM_UNITS // 2),
+        *chain("low", "vpcas2", "vss", BOTTOM_UNITS // 2),
         "",
-        "* vpbias branch",
-        *[resistor(f"rpb{i}", "vnbias", "vpbias") for i in range(VPBIAS_UNITS)],
-        "",
-        "* equal RC per section, half of the tap capacitance on each of vnbias and vpbias",
+        "* equal RC per section",
         "* vpcas2 needs none, because it sits at the midpoint of the bottom section and drives gates only.",
-        *[capacitor(f"ctopn{i}", "vddh", "vnbias") for i in range(TOP_CAPS // 2)],
-        *[capacitor(f"ctopp{i}", "vddh", "vpbias") for i in range(TOP_CAPS // 2)],
-        *[capacitor(f"cmidn{i}", "vnbias", "vpcas") for i in range(MID_CAPS // 2)],
-        *[capacitor(f"cmidp{i}", "vpbias", "vpcas") for i in range(MID_CAPS // 2)],
-        *[capacitor(f"cbot{i}", "vpcas", "vss") for i in range(BOTTOM_CAPS)],
+        *[capacitor(f"ctop{i}", "vddh", "half") for i in range(TOP_CAPS)],
+        *[capacitor(f"cmid{i}", "half", "third") for i in range(MID_CAPS)],
+        *[capacitor(f"cbot{i}", "third", "vss") for i in range(BOTTOM_CAPS)],
+        "",
+        "* reference current for the legs",
+        *mirror("refp", "pfet", "mirror_p", "mirror_p", "vddh", REF_DEVICES),
+        *chain("ref", "mirror_p", "mirror_n", REF_UNITS, REF_RES_W, REF_RES_L),
+        *mirror("refn", "nfet", "mirror_n", "mirror_n", "vss", REF_DEVICES),
+        "",
+        "* half leg, one Vgs above and one Vsg below the string's half tap",
+        "* Its top and bottom currents are mirrored from the same reference, so only their mismatch",
+        "* reaches the tap.",
+        *mirror("halfsource", "pfet", "upper_gate", "mirror_p", "vddh", REF_DEVICES),
+        *follower("halfupper", "nfet", "upper_gate", "upper_gate", "half"),
+        *follower("halflower", "pfet", "lower_gate", "lower_gate", "half"),
+        *mirror("halfsink", "nfet", "lower_gate", "mirror_n", "vss", REF_DEVICES),
+        "* Hold the gates against the rails, so that a step on a follower's output does not carry its",
+        "* gate along. On a supply ramp the two equal capacitors draw equal currents through the two",
+        "* diodes, one into the tap and one out of it.",
+        capacitor("cupper", "vddh", "upper_gate", GATE_CAP_SIDE),
+        capacitor("clower", "lower_gate", "vss", GATE_CAP_SIDE),
+        "",
+        "* vnbias and vpbias followers, bodies on their sources",
+        "* vnbias carries the vpcas follower's current, so its NMOS half has twice the units.",
+        *class_ab("vn", "vnbias", FOLLOWER_DEVICES),
+        *class_ab("vp", "vpbias"),
+        *[capacitor(f"cvn{rail}{i}", "vnbias", rail) for i in range(HALF_CAPS) for rail in ("vddh", "vss")],
+        *[capacitor(f"cvp{rail}{i}", "vpbias", rail) for i in range(HALF_CAPS) for rail in ("vddh", "vss")],
+        "",
+        "* third leg, one Vgs above the string's third tap",
+        "* The cascode keeps the mirror under 1.95 V when the leg's Vgs is small at 125 C.",
+        *mirror("thirdsource", "pfet", "thirdcas", "mirror_p", "vddh", REF_DEVICES),
+        mos("thirdcas", "pfet", "cas_gate", "vnbias", "thirdcas", "thirdcas", 1, 1),
+        *follower("thirdupper", "nfet", "cas_gate", "cas_gate", "third"),
+        *mirror("thirdsink", "nfet", "third", "mirror_n", "vss", REF_DEVICES),
+        capacitor("ccasgate", "vddh", "cas_gate", GATE_CAP_SIDE),
+        "",
+        "* vpcas follower from vnbias, its sink matched to the leg's density",
+        *follower("casup", "nfet", "vnbias", "cas_gate", "vpcas", FOLLOWER_DEVICES),
+        *mirror("cassink", "nfet", "vpcas", "mirror_n", "vss", FOLLOWER_DEVICES * REF_DEVICES),
+        *[capacitor(f"ccash{i}", "vddh", "vpcas") for i in range(CAS_CAPS_HIGH)],
+        *[capacitor(f"ccasl{i}", "vpcas", "vss") for i in range(CAS_CAPS_LOW)],
         "",
         ".ends bantos_divider",
     ]
