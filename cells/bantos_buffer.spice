@@ -128,11 +128,34 @@ xtieinp drain_inp tiegate vpbias vpbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.
 xtieinm drain_inm tiegate vpbias vpbias sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pair cascode gate, vnbias in power-down
-* Both edges are slow. At the power-down edge the cascodes close over about 0.2 us,
-* after pdp has stopped the tail. At wake-up they open over about 1 us, after pdp has
-* released the pair tie, so that the pair cannot empty vpbias into the loads.
-xcasgaterun casgate pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcasgateon casgate pdn_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* At the power-down edge the cascodes close within about 0.2 us, after pdp has stopped the tail.
+* At wake-up they open through 2 MOhm over about 1 us, after pdp has released the pair tie,
+* because the pair would otherwise empty vpbias into the clamped loads.
+xcasgaterun casgate pdn_b vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasgateon casgatepull pdn_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcasgateslow0 casgatepull casgateslow1 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow1 casgateslow1 casgateslow2 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow2 casgateslow2 casgateslow3 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow3 casgateslow3 casgateslow4 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow4 casgateslow4 casgateslow5 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow5 casgateslow5 casgateslow6 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow6 casgateslow6 casgateslow7 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow7 casgateslow7 casgateslow8 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow8 casgateslow8 casgateslow9 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow9 casgateslow9 casgateslow10 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow10 casgateslow10 casgateslow11 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow11 casgateslow11 casgateslow12 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow12 casgateslow12 casgateslow13 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow13 casgateslow13 casgateslow14 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow14 casgateslow14 casgateslow15 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow15 casgateslow15 casgateslow16 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow16 casgateslow16 casgateslow17 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow17 casgateslow17 casgateslow18 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow18 casgateslow18 casgateslow19 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xcasgateslow19 casgateslow19 casgate vss sky130_fd_pr__res_high_po w=0.69 l=211
+* Hold casgate near vss through the clamp edge, where the cascodes' overlap would take it about
+* 0.15 V under vss while it hangs on 2 MOhm.
+xcasgatehold casgate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * drain tie gate, the inverse of casgate
 xtiegatep tiegate casgate vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

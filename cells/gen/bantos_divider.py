@@ -42,8 +42,8 @@ CAS_CAPS_HIGH = 2
 CAS_CAPS_LOW = 4
 
 
-def resistor(name, top, bottom, width=RES_W, length=RES_L):
-    return f"x{name} {top} {bottom} vss sky130_fd_pr__res_high_po w={width} l={length}"
+def resistor(name, top, bottom, width=RES_W, length=RES_L, body="vss"):
+    return f"x{name} {top} {bottom} {body} sky130_fd_pr__res_high_po w={width} l={length}"
 
 
 def capacitor(name, top, bottom, side=CAP_SIDE):
@@ -57,9 +57,11 @@ def mos(name, kind, drain, gate, source, body, width, length):
             f"ad={area} as={area} pd={perimeter} ps={perimeter}")
 
 
-def chain(prefix, top, bottom, units, width=RES_W, length=RES_L):
+def chain(prefix, top, bottom, units, width=RES_W, length=RES_L, split_body=False):
+    """Units in series; with split_body the upper half sits in an n-well at vddh."""
     nodes = [top] + [f"{prefix}{i}" for i in range(1, units)] + [bottom]
-    return [resistor(f"r{prefix}{i}", nodes[i], nodes[i + 1], width, length) for i in range(units)]
+    bodies = ["vddh" if split_body and i < units // 2 else "vss" for i in range(units)]
+    return [resistor(f"r{prefix}{i}", nodes[i], nodes[i + 1], width, length, bodies[i]) for i in range(units)]
 
 
 def mirror(name, kind, drain, gate, source, count=1):
@@ -98,8 +100,11 @@ def main():
         *[capacitor(f"cbot{i}", "third", "vss") for i in range(BOTTOM_CAPS)],
         "",
         "* reference current for the legs",
+        "* The upper half of the resistor sits in an n-well at vddh. On a supply ramp its capacitance to",
+        "* the well then takes about as much from the PMOS diode as the lower half takes from the NMOS",
+        "* diode, so that the two legs stay balanced and put no current into the string.",
         *mirror("refp", "pfet", "mirror_p", "mirror_p", "vddh", REF_DEVICES),
-        *chain("ref", "mirror_p", "mirror_n", REF_UNITS, REF_RES_W, REF_RES_L),
+        *chain("ref", "mirror_p", "mirror_n", REF_UNITS, REF_RES_W, REF_RES_L, split_body=True),
         *mirror("refn", "nfet", "mirror_n", "mirror_n", "vss", REF_DEVICES),
         "",
         "* half leg, one Vgs above and one Vsg below the string's half tap",
