@@ -45,29 +45,36 @@ let dev_vpbias = abs(v(xdut.vpbias) - 0.5*v(vddh))
 let dev_vpcas = abs(v(xdut.vpcas) - 0.33*v(vddh))
 let dev_half = (dev_vnbias + dev_vpbias + abs(dev_vnbias - dev_vpbias))/2
 let dev_taps = (dev_half + dev_vpcas + abs(dev_half - dev_vpcas))/2
-meas tran tap_dev_run max dev_taps from=0 to=40u
-meas tran tap_dev_wake max dev_taps from=40u to=110u
-meas tran tap_dev_ramp_pd max dev_taps from=110u to=200u
-meas tran tap_dev_vddl_absent max dev_taps from=200u to=300u
-meas tran tap_dev_vnbias max dev_vnbias
-meas tran tap_dev_vpbias max dev_vpbias
-meas tran tap_dev_vpcas max dev_vpcas
-let tap_dev_run_mv = tap_dev_run*1e3
-let tap_dev_wake_mv = tap_dev_wake*1e3
-let tap_dev_ramp_pd_mv = tap_dev_ramp_pd*1e3
-let tap_dev_vddl_absent_mv = tap_dev_vddl_absent*1e3
-let tap_dev_vnbias_mv = tap_dev_vnbias*1e3
-let tap_dev_vpbias_mv = tap_dev_vpbias*1e3
-let tap_dev_vpcas_mv = tap_dev_vpcas*1e3
+meas tran peak_run max dev_taps from=0 to=40u
+meas tran peak_wake max dev_taps from=40u to=110u
+meas tran peak_ramp_pd max dev_taps from=110u to=200u
+meas tran peak_vddl_absent max dev_taps from=200u to=300u
+meas tran peak_vnbias max dev_vnbias
+meas tran peak_vpbias max dev_vpbias
+meas tran peak_vpcas max dev_vpcas
+let tap_dev_run_mv = peak_run*1e3
+let tap_dev_wake_mv = peak_wake*1e3
+let tap_dev_ramp_pd_mv = peak_ramp_pd*1e3
+let tap_dev_vddl_absent_mv = peak_vddl_absent*1e3
+let tap_dev_vnbias_mv = peak_vnbias*1e3
+let tap_dev_vpbias_mv = peak_vpbias*1e3
+let tap_dev_vpcas_mv = peak_vpcas*1e3
 let tap_dev_mv = vecmax(dev_taps)*1e3
 print tap_dev_run_mv tap_dev_wake_mv tap_dev_ramp_pd_mv tap_dev_vddl_absent_mv tap_dev_mv
 print tap_dev_vnbias_mv tap_dev_vpbias_mv tap_dev_vpcas_mv
 
-* peak follower currents, each a unit device times its count
-let follower_vnbias = abs(@m.xdut.xdivider.xvnup0.msky130_fd_pr__nfet_01v8[id])*16 + abs(@m.xdut.xdivider.xvndown0.msky130_fd_pr__pfet_01v8[id])*8
-let follower_vpbias = abs(@m.xdut.xdivider.xvpup0.msky130_fd_pr__nfet_01v8[id])*8 + abs(@m.xdut.xdivider.xvpdown0.msky130_fd_pr__pfet_01v8[id])*8
-let follower_vpcas = abs(@m.xdut.xdivider.xcasup0.msky130_fd_pr__nfet_01v8[id])*8
-let follower_peak_ua = vecmax(follower_vnbias + follower_vpbias + follower_vpcas)*1e6
+* peak follower current, the largest of any follower half
+* Each half is a row of equal unit devices, so one unit's current is scaled by the row's count in
+* the divider generator (NMOS halves 6, 3 and 3, PMOS halves 3 and 3).
+let follower_vnup = abs(@m.xdut.xdivider.xvnup0.msky130_fd_pr__nfet_01v8[id])*6
+let follower_vndown = abs(@m.xdut.xdivider.xvndown0.msky130_fd_pr__pfet_01v8[id])*3
+let follower_vpup = abs(@m.xdut.xdivider.xvpup0.msky130_fd_pr__nfet_01v8[id])*3
+let follower_vpdown = abs(@m.xdut.xdivider.xvpdown0.msky130_fd_pr__pfet_01v8[id])*3
+let follower_casup = abs(@m.xdut.xdivider.xcasup0.msky130_fd_pr__nfet_01v8[id])*3
+let peak_vn = (vecmax(follower_vnup) + vecmax(follower_vndown) + abs(vecmax(follower_vnup) - vecmax(follower_vndown)))/2
+let peak_vp = (vecmax(follower_vpup) + vecmax(follower_vpdown) + abs(vecmax(follower_vpup) - vecmax(follower_vpdown)))/2
+let peak_half = (peak_vn + peak_vp + abs(peak_vn - peak_vp))/2
+let follower_peak_ua = (peak_half + vecmax(follower_casup) + abs(peak_half - vecmax(follower_casup)))/2*1e6
 print follower_peak_ua
 
 * operating points at full VDDH, running and powered down

@@ -12,7 +12,11 @@ xpmirror3 mirror vbp vddh vddh sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 p
 * mirror branch cascodes
 * The upper cascode at vpbias is off against the tied mirror node in power-down.
 xpcasup middle vpbias mirror mirror sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpcaslow left vpcas middle middle sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* Gate the lower cascode at about half of vpcas. When the clamp takes left to vss, the node above it
+* then stays near 1.6 V instead of vpcas plus a threshold, about 2.2 V at -40 C.
+xpcaslow left casgate middle middle sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xcasfollow vnbias vpcas casgate casgate sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcassink casgate casgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xncasl left vnbias vbn vbn sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Hold the mirror node at its tied level while vbp falls at wake-up, because the mirror's gate
 * overlap would otherwise couple it down before the mirror conducts.

@@ -121,7 +121,7 @@ xtietp tieip tieb vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.
 
 xfoottie tiefoot tiefoot vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Lift the running side with the supply, so that the latch powers up with the ties released and the
+* Lift the running side with the supply, so that the tie latch powers up with the ties released and the
 * bias start-up is not held off until VDDH reaches about 3 V.
 xpresettie vddh tiehr sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xlatchtr tiehr tiehp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -145,7 +145,6 @@ xtiecp clampip clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 a
 
 xfootclamp clampfoot clampfoot vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-xpresetclamp vddh clamphr sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xlatchcr clamphr clamphp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdcr clamphr clamphp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtranscr clamphr gate clampfr clampfr sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
