@@ -134,7 +134,9 @@ xintr tieir tiek tiefoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1
 xtietr tieir tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * clamp latch, pdp_b
-xlatchcp clamphp clamphr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Its cross-coupled devices are half as long as the tie latch's, so that the clamps act within
+* about 0.15 us when vddl is lost, before vptat rises on the opened trim chain.
+xlatchcp clamphp clamphr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdcp clamphp clamphr vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtranscp clamphp gate clampfp clampfp sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfloorcp clampcp floor clampfp clampfp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -145,7 +147,7 @@ xtiecp clampip clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 a
 
 xfootclamp clampfoot clampfoot vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-xlatchcr clamphr clamphp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlatchcr clamphr clamphp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdcr clamphr clamphp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtranscr clamphr gate clampfr clampfr sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfloorcr clampcr floor clampfr clampfr sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -33,7 +33,7 @@ FOLLOWER_P_W = 3
 FOLLOWER_L = 1
 FOLLOWER_DEVICES = 3
 
-# gate capacitors, about 0.1 pF, twice the follower gates
+# gate capacitors, about 0.1 pF, near the follower gates themselves
 GATE_CAP_SIDE = 7
 
 # output capacitors, split between the rails in the ratio of each tap
