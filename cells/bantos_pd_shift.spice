@@ -83,7 +83,7 @@ xntieout tiek tieb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 
 * NMOS domain drivers
 * pdn_b falls over about 0.1 us, so that the gates it turns off do not throw the nodes they tie.
-xppdn pdn clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppdn pdn clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnpdn pdn clampb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppdnb pdn_b tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnpdnb pdn_b tiek vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -110,7 +110,7 @@ xsink2 sink sink vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 * The inputs of each latch share a foot diode. While a latch flips, the floor device carries the
 * current of the opposite latch device with its source still near 2.1 V, and the foot keeps its
 * drain a threshold above vss.
-xlatchtp tiehp tiehr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlatchtp tiehp tiehr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdtp tiehp tiehr vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtranstp tiehp gate tiefp tiefp sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfloortp tiecp floor tiefp tiefp sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -124,7 +124,7 @@ xfoottie tiefoot tiefoot vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4
 * Lift the running side with the supply, so that the tie latch powers up with the ties released and the
 * bias start-up is not held off until VDDH reaches about 3 V.
 xpresettie vddh tiehr sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xlatchtr tiehr tiehp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlatchtr tiehr tiehp vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdtr tiehr tiehp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtranstr tiehr gate tiefr tiefr sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfloortr tiecr floor tiefr tiefr sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -134,8 +134,6 @@ xintr tieir tiek tiefoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1
 xtietr tieir tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * clamp latch, pdp_b
-* Its cross-coupled devices are half as long as the tie latch's, so that the clamps act within
-* about 0.15 us when vddl is lost, before vptat rises on the opened trim chain.
 xlatchcp clamphp clamphr vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdcp clamphp clamphr vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtranscp clamphp gate clampfp clampfp sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
