@@ -17,5 +17,7 @@ Fix
 The lower cascode is gated at about half of vpcas, from an NMOS follower on vpcas into a long
 diode, so that the node above it stays near 1.6 V when left falls. Turning the NMOS cascode off
 with the clamps was tried first and removed, because left then floated up to 3.1 V before the
-mirror stopped. xpcaslow now reads 2.03 V at ss_n40C_3v0, during start-up, and no longer appears
-above 1.95 V at tt_27C_3v3 or ff_125C_3v6.
+mirror stopped. At the power-down edges xpcaslow now stays under 1.95 V at every corner, but the
+bias start-up kick still takes it to 2.07 V at ss_n40C_3v0 (7.97 us, stress bench). A capacitor
+holding the new gate level was tried and removed, because the kick then put 2.30 V across the
+cascode's gate and source.

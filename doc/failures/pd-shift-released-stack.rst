@@ -23,6 +23,8 @@ The transfer gates stay at 0.875 VDDH, with the level held by capacitors to the 
 transfer source is bled by a long device gated at 0.625 VDDH, which takes the released stack a few
 hundred mV below the gate level. The inputs of each latch share a wide foot diode that keeps the
 floor device's drain a threshold above vss while it conducts. Smaller hold devices and transfer
-devices inject less channel charge into the latch nodes, and the kick capacitors are gone. On the
-schematic the floor devices now stay under 1.95 V at tt_27C_3v3 and ss_n40C_3v0, and the powered
-down operating point reads 1.80 V at tt and ss and 1.90 V at ff (stress bench, 3.6 V).
+devices inject less channel charge into the latch nodes, and the kick capacitors are gone. The
+cross-coupled devices are 10 um long instead of 20 um, so that pdp follows pdn_b within about
+0.2 us at -40 C. On the schematic no converter device exceeds 1.95 V at tt_27C_3v3 or
+ss_n40C_3v0, and the powered-down operating point reads 1.80 V at tt and ss and 1.89 V at ff
+(stress bench, 3.6 V).

@@ -19,5 +19,7 @@ Fix
 ---
 vnbias and vpbias are each driven by a class-AB pair of source followers and vpcas by an NMOS
 follower fed from vnbias, their gates set by small legs referred to the string. The buffer's drain
-ties return to vpbias, the same tap as its pair tie. The wake-up dip of vpbias fell from 170 mV to
-about 100 mV at tt_27C_3v3 (stress bench).
+ties return to vpbias, the same tap as its pair tie. The largest tap deviation in any phase is now
+97 mV at tt_27C_3v3, 114 mV at ss_n40C_3v0 and 103 mV at ff_125C_3v6 (stress bench, schematic),
+still above the 60 mV aimed at. The followers rest at about 0.3 uA and peak at 3 to 3.5 uA at
+the edges, so the output capacitors take most of each edge's charge.
