@@ -122,6 +122,10 @@ device ptat_ms sky130_fd_pr__nfet_01v8 {w 2 l 1 nf 1}
 device ptat_msw sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1}
 device ptat_mss sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1}
 device ptat_mc sky130_fd_pr__nfet_01v8 {w 1 l 4 nf 1}
+device ptat_msm sky130_fd_pr__pfet_01v8 {w 1 l 4 nf 1}
+device ptat_msq sky130_fd_pr__pfet_01v8 {w 1 l 2 nf 1}
+device ptat_msu sky130_fd_pr__pfet_01v8 {w 0.42 l 8 nf 1}
+device ptat_msk sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1}
 device ptat_rdeg sky130_fd_pr__res_high_po_2p85 {w 2.85 l 38 nx 53}
 device ptat_r1 sky130_fd_pr__res_high_po_2p85 {w 2.85 l 38 nx 5}
 device ptat_c50 sky130_fd_pr__cap_mim_m3_1 {w 50 l 50}
@@ -141,13 +145,17 @@ set shapes {
     ptat_msw {n 1 1 0.42}
     ptat_mss {n 1 2 2}
     ptat_mc  {n 1 4 1}
+    ptat_msm {p 1 4 1}
+    ptat_msq {p 1 2 1}
+    ptat_msu {p 1 8 0.42}
+    ptat_msk {n 1 8 0.42}
 }
 
 load $top
 
 # Define the channels
 set row_y 95.0
-channel lower 60.0 {vss vddh va vb drn1 drn2 drn3 mid1 mid2 mid3 vptat vg vpcas vpcas2 pdp
+channel lower 56.0 {sm1 sm2 sk sg vss vddh va vb drn1 drn2 drn3 mid1 mid2 mid3 vptat vg vpcas vpcas2 pdp
     pdn_b vnbias vpbias tie1 tie2 tie3 su0 su1 su2 su3}
 channel upper 104.0 {src1 src2 src3 vddh vss}
 
@@ -201,7 +209,7 @@ foreach branch {0 1 2 3 3 2 1 0} {
     set x [expr {$x + 25.0}]
 }
 
-# Place the protection, catch and start-up tie devices
+# Place the protection, catch, start-up tie and start-up release devices
 foreach {cell x columns gate} {
     ptat_mp 232 {drn1 mid1 drn1} vpcas
     ptat_mp 241 {drn2 mid2 drn2} vpcas
@@ -212,6 +220,12 @@ foreach {cell x columns gate} {
     ptat_mc 288 {vss va} vss
     ptat_mc 296 {vss vb} vss
     ptat_mst 305 {vnbias su2} pdn_b
+    ptat_msm 313.5 {vddh sm1} vg
+    ptat_msq 322 {sm1 sm2} vpbias
+    ptat_msq 329.5 {sm2 sk} vpcas
+    ptat_msu 340 {vpbias sg} sk
+    ptat_msk 353.5 {vss sk} sk
+    ptat_msk 367 {vss sg} sk
 } {
     transistor $cell $x $row_y $columns $gate
 }
@@ -222,7 +236,7 @@ foreach {cell x columns gate} {
 # Magic leaves p-well over deep n-well out of the substrate, so the generator's p-well and guard
 # ring become the body node.
 puts "placing isolated p-wells"
-set pocket_left 314.0
+set pocket_left 379.0
 foreach group {
     {{ptat_mt {tie1 drn1} pdp}}
     {{ptat_mt {tie2 drn2} pdp}}
@@ -231,7 +245,7 @@ foreach group {
     {{ptat_ms {su1 su0} su0}}
     {{ptat_ms {su2 su1} vnbias}}
     {{ptat_msw {su3 su2} pdn_b}}
-    {{ptat_mss {vptat su3} vpcas}}
+    {{ptat_mss {vptat su3} sg}}
     {{ptat_mt {vpbias tie1} vg} {ptat_mt {vpbias tie2} vg} {ptat_mt {vpbias tie3} vg}}
 } {
     set width -1.0
