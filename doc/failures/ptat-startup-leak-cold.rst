@@ -56,11 +56,14 @@ stress worst at 3.6 V (V)              2.19         2.14         2.15
 The trimmed error at ff_125C_3v6 moved from 1.56 C to 2.06 C because the code changed from 51 to
 52. The untrimmed output at 27 C fell by 0.4 mV, which the leak had added before.
 
-The release trips as soon as the copy conducts, before the branches reach their current. At a
-wake-up, su3 then floats up toward vnbias while vptat is still low, and sg is lifted with it, so
-XMSS and XMSN exceed 1.95 V drain-source for a short time in the stress bench at 3.6 V (XMSS 2.19 V
-at tt, XMSN 2.14 V at ss). The previous netlist read 2.10, 2.11 and 2.15 V as the worst device at
-tt, ss and ff in the same bench, so the tt and ss figures got worse. A 4 by 4 um capacitor from sg
-to vss kept XMSS under 1.95 V and XMSN at 1.98 V, but with it the supply bench's operating points
-failed at tt, -40 C and settled 7 mV off at ss, 125 C, so it was left out. This stress is still
-open.
+The release trips as soon as the copy conducts, before the branches reach their current. At a wake-
+up, su3 then floats up toward vnbias while vptat is still low, and sg is lifted with it, so XMSS and
+XMSN exceed 1.95 V drain-source for a short time in the stress bench at 3.6 V (XMSS 2.19 V at tt,
+XMSN 2.14 V at ss). The previous netlist read 2.10, 2.11 and 2.15 V as the worst device at tt, ss
+and ff in the same bench, so the tt and ss figures got worse. A 4 by 4 um capacitor from sg to vss
+kept XMSS under 1.95 V and XMSN at 1.98 V, but with it the supply bench's operating points failed at
+tt, -40 C and settled 7 mV off at ss, 125 C, so it was left out. With XMSK at four times the W/L of
+XMSN instead, the release came later and XMSS stayed under 1.95 V at all three corners, while XMSN
+still read 2.05 V at tt and 2.15 V at ss, but the supply sweep at ff, -40 C then stalled in
+ngspice's transient fallback for more than five minutes, so that size was not kept either. This
+stress is still open.
