@@ -22,8 +22,8 @@ vt0 trim0_drive 0 0
 rt0 trim0_drive trim0 1k
 
 * the sensor wired as in cell bantos, with a probe in each loop
-xdivider vddh 0 vnbias vpbias vpcas vpcas2 bantos_divider
-xpd vddh vddl 0 vnbias vpbias pd pdn pdn_b pdp pdp_b bantos_pd_shift
+xdivider vddh 0 vnbias vpbias vpcas vpcas2 boost bantos_divider
+xpd vddh vddl 0 vnbias vpbias pd pdn pdn_b pdp pdp_b boost bantos_pd_shift
 xbias vddh 0 vnbias vpbias vpcas pdn pdn_b pdp pdp_b vbp vbn bantos_bias
 xamp vddh 0 vnbias vpbias vpcas pdn pdn_b pdp pdp_b vbp vbn vb va vg_amp bantos_core_amp
 xptat vddh 0 vnbias vpbias vpcas vpcas2 pdn pdn_b pdp pdp_b vg va vb vptat bantos_ptat

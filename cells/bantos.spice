@@ -2,10 +2,10 @@
 .subckt bantos vddh vddl vss pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 vout
 
 * protection levels
-xdivider vddh vss vnbias vpbias vpcas vpcas2 bantos_divider
+xdivider vddh vss vnbias vpbias vpcas vpcas2 boost bantos_divider
 
 * power-down domains
-xpd vddh vddl vss vnbias vpbias pd pdn pdn_b pdp pdp_b bantos_pd_shift
+xpd vddh vddl vss vnbias vpbias pd pdn pdn_b pdp pdp_b boost bantos_pd_shift
 
 * current reference
 xbias vddh vss vnbias vpbias vpcas pdn pdn_b pdp pdp_b vbp vbn bantos_bias

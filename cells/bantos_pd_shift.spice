@@ -1,5 +1,5 @@
 * BANTOS power-down level shifter
-.subckt bantos_pd_shift vddh vddl vss vnbias vpbias pd pdn pdn_b pdp pdp_b
+.subckt bantos_pd_shift vddh vddl vss vnbias vpbias pd pdn pdn_b pdp pdp_b boost
 
 * pd input
 * The pin is filtered to about 20 ns, so that fast pin edges do not kick the inverter nodes past the rails.
@@ -54,7 +54,7 @@ xpclampout clampk clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58
 xnclampout clampk clampb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tie delay, slow entry and fast release
-xptiedly tieslow pwrdn vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptiedly tieslow pwrdn vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrtiedly1 tieslow tiedly1 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrtiedly2 tiedly1 tiedly2 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrtiedly3 tiedly2 tiedly3 vss sky130_fd_pr__res_high_po w=0.69 l=211
@@ -70,10 +70,58 @@ xrtiedly12 tiedly11 tiedly12 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrtiedly13 tiedly12 tiedly13 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrtiedly14 tiedly13 tiedly14 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrtiedly15 tiedly14 tiedly15 vss sky130_fd_pr__res_high_po w=0.69 l=211
-xrtiedly16 tiedly15 tiesink vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly16 tiedly15 tiedly16 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly17 tiedly16 tiedly17 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly18 tiedly17 tiedly18 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly19 tiedly18 tiedly19 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly20 tiedly19 tiedly20 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly21 tiedly20 tiedly21 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly22 tiedly21 tiedly22 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly23 tiedly22 tiedly23 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly24 tiedly23 tiedly24 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly25 tiedly24 tiedly25 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly26 tiedly25 tiedly26 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly27 tiedly26 tiedly27 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly28 tiedly27 tiedly28 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly29 tiedly28 tiedly29 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly30 tiedly29 tiedly30 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly31 tiedly30 tiedly31 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly32 tiedly31 tiedly32 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly33 tiedly32 tiedly33 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly34 tiedly33 tiedly34 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly35 tiedly34 tiedly35 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly36 tiedly35 tiedly36 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly37 tiedly36 tiedly37 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly38 tiedly37 tiedly38 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly39 tiedly38 tiedly39 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly40 tiedly39 tiedly40 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly41 tiedly40 tiedly41 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly42 tiedly41 tiedly42 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly43 tiedly42 tiedly43 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly44 tiedly43 tiedly44 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly45 tiedly44 tiedly45 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly46 tiedly45 tiedly46 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly47 tiedly46 tiedly47 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly48 tiedly47 tiedly48 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly49 tiedly48 tiedly49 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly50 tiedly49 tiedly50 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly51 tiedly50 tiedly51 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly52 tiedly51 tiedly52 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly53 tiedly52 tiedly53 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly54 tiedly53 tiedly54 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly55 tiedly54 tiedly55 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly56 tiedly55 tiedly56 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly57 tiedly56 tiedly57 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly58 tiedly57 tiedly58 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly59 tiedly58 tiedly59 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly60 tiedly59 tiedly60 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly61 tiedly60 tiedly61 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly62 tiedly61 tiedly62 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly63 tiedly62 tiedly63 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrtiedly64 tiedly63 tiesink vss sky130_fd_pr__res_high_po w=0.69 l=211
 xntiedly tiesink pwrdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xctielow tieslow vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xctiehigh vddh tieslow sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xctielow tieslow vss sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
+xctiehigh vddh tieslow sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 xptiein tie tieslow vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xntiein tie tieslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xptieb tieb tie vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -81,11 +129,54 @@ xntieb tieb tie vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xptieout tiek tieb vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xntieout tiek tieb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* tap follower boost, fast on and slow off
+* tieslow rises at once on wake, so the divider's boost is on three stages before pdn_b releases the
+* ties. On entry boostoff charges over about 2 us after the tie inverter flips, so the boost lasts
+* until the ties have settled. Its capacitor goes to vss only, so that boost is on during a ramp.
+xpboostdly boostsrc tieslow vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrboostdly1 boostsrc boostdly1 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly2 boostdly1 boostdly2 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly3 boostdly2 boostdly3 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly4 boostdly3 boostdly4 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly5 boostdly4 boostdly5 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly6 boostdly5 boostdly6 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly7 boostdly6 boostdly7 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly8 boostdly7 boostdly8 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly9 boostdly8 boostdly9 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly10 boostdly9 boostdly10 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly11 boostdly10 boostdly11 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly12 boostdly11 boostdly12 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly13 boostdly12 boostdly13 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly14 boostdly13 boostdly14 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly15 boostdly14 boostdly15 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly16 boostdly15 boostdly16 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly17 boostdly16 boostdly17 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly18 boostdly17 boostdly18 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly19 boostdly18 boostdly19 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly20 boostdly19 boostdly20 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly21 boostdly20 boostdly21 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly22 boostdly21 boostdly22 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly23 boostdly22 boostdly23 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly24 boostdly23 boostdly24 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly25 boostdly24 boostdly25 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly26 boostdly25 boostdly26 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly27 boostdly26 boostdly27 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly28 boostdly27 boostdly28 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly29 boostdly28 boostdly29 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly30 boostdly29 boostdly30 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly31 boostdly30 boostdly31 vss sky130_fd_pr__res_high_po w=0.69 l=211
+xrboostdly32 boostdly31 boostoff vss sky130_fd_pr__res_high_po w=0.69 l=211
+xnboostdly boostoff clampsrc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcboostlow boostoff vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcboosthigh vddh boostoff sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xpboost boost boostoff vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnboost boost boostoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * NMOS domain drivers
 * pdn_b falls over about 0.1 us, so that the gates it turns off do not throw the nodes they tie.
 xppdn pdn clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnpdn pdn clampb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppdnb pdn_b tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppdnb pdn_b tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnpdnb pdn_b tiek vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * transfer gate level, three quarters of the way from vpbias to vddh
