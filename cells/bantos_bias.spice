@@ -20,7 +20,7 @@ xcassink casgate casgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=
 xncasl left vnbias vbn vbn sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Hold the mirror node at its tied level while vbp falls at wake-up, because the mirror's gate
 * overlap would otherwise couple it down before the mirror conducts.
-xcmirror mirror vpbias sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcmirror vddh mirror sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * diode branch cascodes
 * The upper cascode sits at 0.75 VDDH, so that on wake-up it holds its source near 2 V while vbp is still at vddh.

@@ -23,8 +23,8 @@ BOTTOM_CAPS = 3
 
 # reference current, about 0.09 uA at 3.3 V from about 21 MOhm
 REF_UNITS = 110
-# boost current added while running, about 0.4 uA at 3.3 V
-BOOST_UNITS = 22
+# boost resistor below the switch, about 0.25 uA at 3.6 V
+BOOST_UNITS = 14
 
 # unit devices, so that every ratio is a count of equal instances
 MIRROR_W = 1
@@ -110,12 +110,16 @@ def main():
         *mirror("refn", "nfet", "mirror_n", "mirror_n", "vss", REF_DEVICES),
         "",
         "* boost branch beside the reference, on while boost is high",
-        "* Raise every leg and follower about fivefold while running, so that the followers carry the",
-        "* edge charge of the converter and the ties instead of the output capacitors. The cascode keeps",
-        "* the switch under 1.95 V while the released branch floats up to the PMOS diode.",
-        *chain("boostres", "mirror_p", "boostcas", BOOST_UNITS, REF_RES_W, REF_RES_L, split_body=True),
-        mos("boostcas", "nfet", "boostcas", "vnbias", "boostswitch", "boostswitch", 1, 1),
-        mos("boostswitch", "nfet", "boostswitch", "boost", "mirror_n", "mirror_n", 1, 1),
+        "* Raise every leg and follower about threefold while running, so that the followers carry the",
+        "* edge charge of the converter and the ties instead of the output capacitors. The switch works as",
+        "* a follower into a short resistor above the NMOS diode, so that no long resistor swings at the",
+        "* switching edge and pushes charge into one end of the reference only.",
+        mos("boostcas", "nfet", "mirror_p", "vnbias", "boostcas", "boostcas", 0.42, 2),
+        mos("boostswitch", "nfet", "boostcas", "boost", "boostsource", "boostsource", 2, 0.5),
+        *chain("boostres", "boostsource", "mirror_n", BOOST_UNITS, REF_RES_W, REF_RES_L),
+        "* Clamp the released cascode's source one threshold above vpcas. At 125 C the cascode leaks more",
+        "* than the switch, whose gate sits below its source, and would lift the node to about 2 V.",
+        mos("boostclamp", "nfet", "boostcas", "boostcas", "vpcas", "vpcas", 0.42, 1),
         "",
         "* half leg, one Vgs above and one Vsg below the string's half tap",
         "* Its top and bottom currents are mirrored from the same reference, so only their mismatch",
