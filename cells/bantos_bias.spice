@@ -19,7 +19,8 @@ xcasfollow vnbias vpcas casgate casgate sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.
 xcassink casgate casgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xncasl left vnbias vbn vbn sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Hold the mirror node at its tied level while vbp falls at wake-up, because the mirror's gate
-* overlap would otherwise couple it down before the mirror conducts.
+* overlap would otherwise couple it down before the mirror conducts. Hold it against vddh, because
+* against vpbias the bias start put about 1 pC into the tap.
 xcmirror vddh mirror sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * diode branch cascodes

@@ -15,7 +15,7 @@ xpsel pwrdn pdb vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xnsel pwrdn pdb nand vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngood nand vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sequencing, about 0.7 us each way
+* sequencing, about 0.7 us on wake-up and 3 to 5 us on entry
 * Clamps act before ties on entry and ties release before clamps on wake-up, so that no branch still
 * carrying current is tied into a tap. Each delay is an inverter with a resistor in one leg, so that
 * no logic stack leaves a floating series node.
@@ -54,6 +54,8 @@ xpclampout clampk clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58
 xnclampout clampk clampb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tie delay, slow entry and fast release
+* Charge tieslow through a long device, so that the release draws its charge from vnbias over about
+* 0.5 us, while the boosted followers can carry it.
 xptiedly tieslow pwrdn vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrtiedly1 tieslow tiedly1 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrtiedly2 tiedly1 tiedly2 vss sky130_fd_pr__res_high_po w=0.69 l=211
@@ -130,9 +132,8 @@ xptieout tiek tieb vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.
 xntieout tiek tieb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap follower boost, fast on and slow off
-* tieslow rises at once on wake, so the divider's boost is on three stages before pdn_b releases the
-* ties. On entry boostoff charges over about 2 us after the tie inverter flips, so the boost lasts
-* until the ties have settled. Its capacitor goes to vss only, so that boost is on during a ramp.
+* clampsrc rises at once on wake-up, so the divider's boost is on before the tie inverter flips. On
+* entry boostoff charges only after tieslow has fallen, and boost drops about 1.5 us after the ties.
 xpboostdly boostsrc tieslow vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrboostdly1 boostsrc boostdly1 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrboostdly2 boostdly1 boostdly2 vss sky130_fd_pr__res_high_po w=0.69 l=211
@@ -174,6 +175,7 @@ xnboost boost boostoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0
 
 * NMOS domain drivers
 * pdn_b falls over about 0.1 us, so that the gates it turns off do not throw the nodes they tie.
+* It rises through a long device, so that its load is charged from vnbias after the boost is on.
 xppdn pdn clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnpdn pdn clampb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppdnb pdn_b tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58

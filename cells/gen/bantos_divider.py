@@ -23,7 +23,7 @@ BOTTOM_CAPS = 3
 
 # reference current, about 0.09 uA at 3.3 V from about 21 MOhm
 REF_UNITS = 110
-# boost resistor below the switch, about 0.25 uA at 3.6 V
+# boost resistor below the switch, for about twice the reference current
 BOOST_UNITS = 14
 
 # unit devices, so that every ratio is a count of equal instances

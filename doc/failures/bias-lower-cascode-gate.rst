@@ -21,3 +21,6 @@ mirror stopped. At the power-down edges xpcaslow now stays under 1.95 V at every
 bias start-up kick still takes it to 2.07 V at ss_n40C_3v0 (7.97 us, stress bench). A capacitor
 holding the new gate level was tried and removed, because the kick then put 2.30 V across the
 cascode's gate and source.
+
+With the mirror's hold capacitor on vddh and the tap followers boosted, the start-up kick leaves
+xpcaslow at 1.86 V and xncasl at 1.81 V at ss_n40C_3v0 (stress bench, 3.6 V).
