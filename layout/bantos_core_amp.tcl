@@ -39,7 +39,7 @@ set pmos_own {
     foldcr  p 1  4   vss  vss    fr   fr
     vcnp    p 4  1   mv   vpcas  xv   xv
     vcnl    p 4  1   vcn  vss    mv   mv
-    tiepr   p 0.42 2 pr   pdn_b  vnbias vnbias
+    tiepr   p 0.42 2 pr   pdn_b  vpcas  vpcas
 }
 set nmos_sub {
     casl     n 10 1  pl   vcn    fl   vss
