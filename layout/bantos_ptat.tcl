@@ -122,11 +122,10 @@ device ptat_ms sky130_fd_pr__nfet_01v8 {w 2 l 1 nf 1}
 device ptat_msw sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1}
 device ptat_mss sky130_fd_pr__nfet_01v8 {w 1 l 1 nf 1}
 device ptat_mc sky130_fd_pr__nfet_01v8 {w 1 l 4 nf 1}
-device ptat_msm sky130_fd_pr__pfet_01v8 {w 1 l 1 nf 1}
-device ptat_msq sky130_fd_pr__pfet_01v8 {w 2 l 1 nf 1}
+device ptat_msm sky130_fd_pr__pfet_01v8 {w 1 l 4 nf 1}
+device ptat_msq sky130_fd_pr__pfet_01v8 {w 1 l 2 nf 1}
 device ptat_msu sky130_fd_pr__pfet_01v8 {w 0.42 l 8 nf 1}
-device ptat_msk sky130_fd_pr__nfet_01v8 {w 0.42 l 2 nf 1}
-device ptat_msn sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1}
+device ptat_msk sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1}
 device ptat_rdeg sky130_fd_pr__res_high_po_2p85 {w 2.85 l 38 nx 53}
 device ptat_r1 sky130_fd_pr__res_high_po_2p85 {w 2.85 l 38 nx 5}
 device ptat_c50 sky130_fd_pr__cap_mim_m3_1 {w 50 l 50}
@@ -146,11 +145,10 @@ set shapes {
     ptat_msw {n 1 1 0.42}
     ptat_mss {n 1 1 1}
     ptat_mc  {n 1 4 1}
-    ptat_msm {p 1 1 1}
-    ptat_msq {p 1 1 2}
+    ptat_msm {p 1 4 1}
+    ptat_msq {p 1 2 1}
     ptat_msu {p 1 8 0.42}
-    ptat_msk {n 1 2 0.42}
-    ptat_msn {n 1 8 0.42}
+    ptat_msk {n 1 8 0.42}
 }
 
 load $top
@@ -227,7 +225,7 @@ foreach {cell x columns gate} {
     ptat_msq 329.5 {sm2 sk} vpcas
     ptat_msu 340 {vpbias sg} sk
     ptat_msk 353.5 {vss sk} sk
-    ptat_msn 367 {vss sg} sk
+    ptat_msk 367 {vss sg} sk
 } {
     transistor $cell $x $row_y $columns $gate
 }

@@ -66,5 +66,6 @@ to vss kept XMSS under 1.95 V and XMSN at 1.98 V, but with it the supply bench's
 failed at tt, -40 C and settled 7 mV off at ss, 125 C, so it was left out. With XMSK at four times
 the W/L of XMSN instead, the release came later and XMSS stayed under 1.95 V at all three corners,
 while XMSN still read 2.05 V at tt and 2.15 V at ss, but the supply sweep at ff, -40 C then stalled
-in ngspice's transient fallback for more than five minutes, so that size was not kept either. This
-stress is still open.
+in ngspice's transient fallback for more than five minutes, so that size was not kept either. The
+stress was then mended at its causes, as described in the note "PTAT start-up release and amplifier
+pr over 1.95 V".
