@@ -87,8 +87,9 @@ Xcsclamp csb pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 Xtiet1 t1 pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtiexl xl pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtiexv xv pdp vpbias vpbias sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Tie pr to vpcas, near its running level, because vcn overshoots at wake-up and lifts
-* the floating pr through xcasr by about 0.3 V.
-Xtiepr pr pdn_b vpcas vpcas sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pr tie only lifts pr, to a threshold below vnbias, like xprotr beside it. Held at
+* vnbias, pr was lifted over 1.95 V by the vcn overshoot at wake-up, and a tie to a
+* lower tap drew current from the clamped vg through xprotr at 125 C.
+Xtiepr vnbias pdn pr pr sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bantos_core_amp

@@ -39,7 +39,6 @@ set pmos_own {
     foldcr  p 1  4   vss  vss    fr   fr
     vcnp    p 4  1   mv   vpcas  xv   xv
     vcnl    p 4  1   vcn  vss    mv   mv
-    tiepr   p 0.42 2 pr   pdn_b  vpcas  vpcas
 }
 set nmos_sub {
     casl     n 10 1  pl   vcn    fl   vss
@@ -59,7 +58,8 @@ set nmos_iso {
     {shiftl2 n 10 1  sl   sl     ml   ml}
     {shiftr  n 10 1  vg   vg     mr   mr}
     {protl   n 10 1  ml   pdn_b  pl   pl}
-    {protr   n 10 1  mr   vnbias pr   pr}
+    {protr   n 10 1  mr   vnbias pr   pr
+     tiepr   n 0.42 2 vnbias pdn pr   pr}
     {csprot  n 1  1  cs   vnbias csb  csb}
     {tiet1   n 0.42 2 t1  pdp    vpbias vpbias
      tiexl   n 0.42 2 xl  pdp    vpbias vpbias

@@ -41,8 +41,8 @@ amplifier's power-down tie now holds pr at vpcas, which is near the running leve
 1.53 V), instead of at vnbias.
 
 A copy four times as strong (XMSM W=1 L=1, with XMSQ, XMSR and XMSK scaled with it) was also
-simulated. It let sm1 follow the ramp only together with the tie, and it raised the running current
-at ff_125C_3v6 to 127.0 uA, so it was not kept.
+simulated. Without the tie it still left XMSM at 2.14 V on the ramp at ss, and it raised the running
+current at ff_125C_3v6 to 127.0 uA, so it was not kept.
 
 After the fix, the stress bench at 3.6 V (extracted netlists) reads these devices of the two cells
 over 1.95 V.
@@ -53,10 +53,11 @@ Corner          Nominal temperature                 Other temperature ends
 tt_27C_3v3      xclampc 1.958 (gate-source)         xinp 1.966 at -40 C,
                                                     xclampc 1.976 at 125 C
 ss_n40C_3v0     xinp 1.964 (drain-source)           xclampc 1.957 at 125 C
-ff_125C_3v6     xclampc 1.961 (gate-source)         xinp 1.970 at -40 C
+ff_125C_3v6     xclampc 1.961 (gate-source)         xinp 1.974 and XMSN 1.952 at -40 C
 ==============  ==================================  =====================================
 
 Both were over 1.95 V before this change as well. Xclampc sees pdn at 1.89 to 1.90 V just after the
 power-down edge, while its own drain vcn is pulled 0.07 V below vss as the folds fall. The input
 pair sees cs at its running level (about 1.96 V at -40 C) at wake-up, while the folds are still at
-vss. These two remain open.
+vss. These two remain open. XMSN at ff, -40 C reads 1.952 V 1 us after the wake-up, when vpbias
+itself rises to 1.89 V and sg follows it (it read 1.99 V before).
