@@ -120,7 +120,7 @@ device ptat_mst sky130_fd_pr__pfet_01v8 {w 0.42 l 2 nf 1}
 device ptat_mt sky130_fd_pr__nfet_01v8 {w 0.42 l 2 nf 1}
 device ptat_ms sky130_fd_pr__nfet_01v8 {w 2 l 1 nf 1}
 device ptat_msw sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1}
-device ptat_mss sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1}
+device ptat_mss sky130_fd_pr__nfet_01v8 {w 1 l 1 nf 1}
 device ptat_mc sky130_fd_pr__nfet_01v8 {w 1 l 4 nf 1}
 device ptat_msm sky130_fd_pr__pfet_01v8 {w 1 l 4 nf 1}
 device ptat_msq sky130_fd_pr__pfet_01v8 {w 1 l 2 nf 1}
@@ -143,7 +143,7 @@ set shapes {
     ptat_mt  {n 1 2 0.42}
     ptat_ms  {n 1 1 2}
     ptat_msw {n 1 1 0.42}
-    ptat_mss {n 1 2 2}
+    ptat_mss {n 1 1 1}
     ptat_mc  {n 1 4 1}
     ptat_msm {p 1 4 1}
     ptat_msq {p 1 2 1}
@@ -246,7 +246,7 @@ foreach group {
     {{ptat_ms {su2 su1} vnbias}}
     {{ptat_msw {su3 su2} pdn_b}}
     {{ptat_mss {vptat su3} sg}}
-    {{ptat_mt {vpbias tie1} vg} {ptat_mt {vpbias tie2} vg} {ptat_mt {vpbias tie3} vg}}
+    {{ptat_mt {vpbias tie1} vg} {ptat_mt {vpbias tie2} vg} {ptat_mt {vpbias tie3} vg} {ptat_mt {vpbias sm1} vg}}
 } {
     set width -1.0
     set height 0.0
