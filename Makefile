@@ -40,13 +40,13 @@ build/gds/%.gds: layout/%.tcl
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(patsubst build/gds/%.gds,%,$(LAYOUTS))
 
-# Every testbench at the crossings of the ranges, four at a time, outside CI; logs in build/crossings
+# Every testbench at the crossings of the ranges, eight at a time, outside CI; logs in build/crossings
 CROSSINGS := ss_n40C_3v0 ff_125C_3v0 ff_n40C_3v6 ss_125C_3v0 ff_reshigh_n40C_3v6 ss_reslow_125C_3v0
 CROSSING_BENCHES := power supply stability trim stress
 crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
-		xargs -P 4 -n 2 sh -c 'echo "crossings: $$0 at $$1"; signoff sim crossings/bantos.toml $$0 --corner $$1 --samples 0 \
+		xargs -P 8 -n 2 sh -c 'echo "crossings: $$0 at $$1"; signoff sim crossings/bantos.toml $$0 --corner $$1 --samples 0 \
 			--out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1 || true'
 	@cat build/crossings/*.log | grep -E '^(row|[a-z]+ [a-z0-9_]+C_3v[06]|[a-z]+ [a-z0-9_]+ vdd)' || true
 
