@@ -41,3 +41,25 @@ under the charge that the converter and buffer draw at each edge (about 2.7 pC a
 the plan provides a tap follower; the PTAT branch devices at ss, -40 C before vptat has risen; and
 the core amplifier's xprotr when vddl returns. Stronger latch fixes were tried and withdrawn,
 because they gave the latches a second DC state with the ties on.
+
+## Attempt 4: stiff taps, the second branch protection level and a quiet start-up
+
+The lower protection device of each PTAT branch is gated at vpcas2, a new divider tap at 0.17 VDDH.
+vnbias and vpbias are driven by class-AB source followers and vpcas by an NMOS follower fed from
+vnbias, all biased from legs referred to a purely resistive string, and the power-down converter
+raises their current while running. Every released stack of the converter is bled below its
+transfer gate level, and the kick capacitors are gone. The buffer's pair drains tie to vpbias and
+its cascodes open only after the pair tie has released. The PTAT start-up is switched off by a copy
+of the branch current, the copy's node is tied to vpbias while vg is high, and the core amplifier's
+pr is lifted by an NMOS tie in power-down. bantos_core_amp and bantos_ptat now run from their
+extracted layouts.
+
+Sign-off run of the configuration bantos (stress bench at 3.6 V, extracted core, schematic blocks):
+1.951 V at tt_27C_3v3 (the buffer's reference switch xrefrun, gate to drain at the power-down edge
+at 44.4 us), 2.017 V at ss_n40C_3v0 (the buffer's drain tie xtieinm when vddl returns at 272 us,
+and its hold cascode xholdcas at 14 us during start-up, 2.006 V) and 1.972 V at ff_125C_3v6 (the
+core amplifier's clamp xclampc, gate to source, while pdn overshoots at the wake edge). The DC
+operating points read 1.82, 1.80 and 1.89 V, so stress_dc is met, and so is stress_dc_ends at -40
+and 125 C. By mode the worst figures are 1.996 V at wake-up, 1.990 V after the ramp in power-down
+and 2.017 V for the loss and return of vddl, all at ss_n40C_3v0. The taps still move by 72 to 77 mV
+from their ratios (row tap_deviation), mostly on the first ramp and after VDDH is removed.

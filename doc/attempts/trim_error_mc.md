@@ -44,3 +44,21 @@ pole, the input pair's capacitance behind R1, fell so far that core_pm dropped t
 at the three corners, and wake-up at ss_n40C_3v0 took 22.6 us and start-up 20.6 us. The next
 attempt is that lower current density with the core loop compensated again and the wake-up paths
 sized for the lower current.
+
+## Attempt 4: power-up readings, stiff taps and the extracted core
+
+The trim bench takes each reading at the end of an 80 us power-up transient instead of an operating
+point, so every sample gives a value, sample 14 at tt_27C_3v3 among them. The taps are driven by
+followers, the PTAT start-up no longer leaks into R2 when cold, and the core runs from its extracted
+layout. The core amplifier and the branch current density are unchanged. Sign-off run of the
+configuration bantos (30 samples at each corner): worst error 3.735 C at tt_27C_3v3 and 3.738 C at
+ff_125C_3v6 (both sample 20, codes 60 and 59), 3.36 C at ss_n40C_3v0, 2 of 90 samples over 3.5 C,
+all at 125 C. The landing row is met, 1.417 mV at worst (ff_125C_3v6, sample 10). The nominal sweeps
+read 1.44 C at tt, 1.61 C at ss and 1.89 C at ff.
+
+Two earlier runs on this branch of the design, before the start-up copy was given its tie and
+before the follower boost, read 2.87 to 3.00 C and 2.61 to 3.14 C at worst over the same 90
+samples, with every sample under 3.5 C. Adding devices changes which random draw each device
+receives, so the worst of 30 samples moves by about 0.5 C from one netlist to the next. The row sits
+at the edge of its limit, as the budget of 2.55 C plus the measured curvature of about 1.9 C at
+ff_125C_3v6 predicts, and the lower current density of attempt 3 remains the way to a margin.
