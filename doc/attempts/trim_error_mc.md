@@ -60,5 +60,6 @@ Two earlier runs on this branch of the design, before the start-up copy was give
 before the follower boost, read 2.87 to 3.00 C and 2.61 to 3.14 C at worst over the same 90
 samples, with every sample under 3.5 C. Adding devices changes which random draw each device
 receives, so the worst of 30 samples moves by about 0.5 C from one netlist to the next. The row sits
-at the edge of its limit, as the budget of 2.55 C plus the measured curvature of about 1.9 C at
-ff_125C_3v6 predicts, and the lower current density of attempt 3 remains the way to a margin.
+at the edge of its limit, because the nominal sweep already spends 1.9 C on curvature at 125 C at
+ff_125C_3v6 and each 1 mV of core offset adds about 1.8 C there. The lower current density of
+attempt 3 remains the way to a margin.
