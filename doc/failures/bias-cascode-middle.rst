@@ -22,3 +22,6 @@ from the tap through the wide lower cascode into the clamped vbn at ff_125C_3v6,
 raised the mirror devices to 2.05 V, and it acts only after the tie delay in any case. A fix needs
 the NMOS cascode turned off at the clamp edge, so that left stays up, together with a tie of the
 middle node, and the clamp-phase signal it needs is not among the bias pins.
+
+The power-down case was closed later by gating the lower cascode at about half of vpcas, as
+described under "Bias lower PMOS cascode gated lower".

@@ -19,6 +19,6 @@ drives the amplifier's folds down while vg is still near vddh.
 Fix
 ---
 The kick device was halved (w 4 to 2) and xncasl doubled (w 6 to 12), which brings every bias device
-at ss under 1.92 V apart from xpcaslow (bias-cascode-middle.rst). The amplifier's xprotr is still
+at ss under 1.92 V apart from xpcaslow (see the note "Bias lower PMOS cascode at the power-down clamp, ss"). The amplifier's xprotr is still
 above 1.95 V at tt and ff. A softer kick, for example a sense current limited at its source, is the
 next step. A longer source device (l = 40) is outside the model's range.

@@ -20,6 +20,6 @@ The sources now run at 0.45 uA from one W=12 L=12 device a side, so their gm is 
 what it was on more than twice the area. The sinks are W=20 L=20 a side, 400 um2 at a W/L of one.
 The offset sigma is now 0.33 mV over 30 draws. A W/L below one, or strong inversion, lifts pl
 beyond what Xprotl passes at ss, -40 C and 3.0 V, where its gate sits at 1.5 V. More sink area
-slows the mirror on wake-up (see sink-area-wake-stress.rst), so the sinks still give about
+slows the mirror on wake-up (see the note "Larger mirror devices overstress the core amplifier on wake-up"), so the sinks still give about
 0.2 mV and the input pair 0.26 mV. On the trim bench at tt, 25 finished samples gave codes from 38
 to 61 and a worst error of 2.98 C, at 125 C.

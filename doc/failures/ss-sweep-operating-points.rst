@@ -22,7 +22,7 @@ sequence of operating points.
 
 Fix
 ---
-With the transient fallback run for 1 ms (see trim-operating-point-fallback.rst), the nominal sweeps
+With the transient fallback run for 1 ms (see the note "Trim sweep readings from an unsettled transient fallback"), the nominal sweeps
 read 1.25 C at ss_n40C_3v0 and 1.56 C at ff_125C_3v6 in the sign-off run, and every mismatch sample
 at those corners gives a value on the running state. The second solution of the direct operating
 point at ss, 5 C is not removed in the circuit. The start-up stack has to be off, with margin, at every temperature once vptat is
