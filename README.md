@@ -131,8 +131,8 @@ isolated p-well over deep n-well. The GDS is written to `build/` and never commi
 
 | Cell | Area | Picture |
 |---|---|---|
-| bantos_core_amp | 43 268 um2 | `doc/bantos_core_amp.png` |
-| bantos_ptat | 80 577 um2 | `doc/bantos_ptat.png` |
+| bantos_core_amp | 42 979 um2 | `doc/bantos_core_amp.png` |
+| bantos_ptat | 81 138 um2 | `doc/bantos_ptat.png` |
 
 The configuration `signoff/bantos_core.toml`, of kind analog, checks both cells for DRC and LVS,
 extracts them and runs the core alone (`benches/core.sp`, fed by bench sources at the taps and bias
