@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import trim
+from . import oplog, trim
 
 TRIM_TEMP = 27.0
 TEMPERATURES = range(-40, 126, 15)
@@ -152,14 +152,13 @@ def run(folder):
     if drift > SETTLED_MV:
         raise BenchError(f"vout still moved by {drift:.3f} mV at the end of a run of the temperature sweep")
     print(f"settle_mv = {drift:.4f}")
-    fallbacks = log.count("Transient op started")
-    print(f"fallback_ops = {fallbacks}")
+    print(f"fallback_ops = {oplog.fallbacks(log)}")
 
 
 def main():
     try:
         run(Path(_environment("SIGNOFF_DIR")))
-    except (BenchError, trim.TrimError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+    except (BenchError, trim.TrimError, oplog.LogError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"Error: trim bench: {error}", file=sys.stderr)
         return 1
     return 0
