@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: transfer sim test unit layout png crossings signoff pending clean
+.PHONY: transfer sim test unit layout png crossings model-transfer model-error signoff pending clean
 
 # Typical-corner transfer: trim at 27 C and sweep -40 to 125 C
 transfer: layout
@@ -21,7 +21,7 @@ sim: layout
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
+	$(VENV)/bin/pip install --quiet pytest matplotlib
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +49,11 @@ crossings: layout
 		xargs -P 8 -n 2 sh -c 'echo "crossings: $$0 at $$1"; signoff sim crossings/bantos.toml $$0 --corner $$1 --samples 0 \
 			--out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1 || true'
 	@cat build/crossings/*.log | grep -E '^(row|[a-z]+ [a-z0-9_]+C_3v[06]|[a-z]+ [a-z0-9_]+ vdd)' || true
+
+# Records from the Verilog-A model, with the parameters of a sign-off run
+RUN ?= build/signoff/bantos
+model-transfer model-error: model-%: $(PYTHON)
+	$(PYTHON) -m bantos.model_records $* --run $(RUN)
 
 signoff: layout
 	@for config in $(CONFIGS); do \

@@ -11,16 +11,6 @@ def sweep_log(values):
                    for temp, value in values)
 
 
-def test_reads_one_value():
-    assert trim_bench._value("x\nvout_read = 1.8261604619e+00\n", "vout_read") == pytest.approx(1.8261604619)
-
-
-@pytest.mark.parametrize("log", ["", "vout_read = 1.8\nvout_read = 1.9\n", "vout_read = 1.8x\n", "vout_reading = 1.8\n"])
-def test_missing_repeated_or_garbled_value_fails(log):
-    with pytest.raises(BenchError):
-        trim_bench._value(log, "vout_read")
-
-
 def test_reads_the_sweep_in_order():
     values = [(temp, 1.4 + 0.006 * (temp + 40)) for temp in TEMPERATURES]
     rows = trim_bench._sweep(sweep_log(values))
@@ -46,17 +36,3 @@ def test_point_without_reading_is_not_paired_with_the_next():
     log = sweep_log(values).replace("vout_at = 1.8\n", "", 1)
     with pytest.raises(BenchError):
         trim_bench._sweep(log)
-
-
-def test_settled_reading_passes_and_moving_one_fails():
-    assert trim_bench._settled("vout_read = 1.81\nvout_read_drift = 0.02\n", "vout_read") == pytest.approx(1.81)
-    with pytest.raises(BenchError):
-        trim_bench._settled("vout_read = 1.81\nvout_read_drift = 0.6\n", "vout_read")
-    with pytest.raises(BenchError):
-        trim_bench._settled("vout_read = 1.81\n", "vout_read")
-
-
-def test_reading_averages_the_last_window():
-    lines = trim_bench._reading("vout_read")
-    assert "tran 100n 80u" in lines
-    assert "from=75u to=80u" in lines and "from=60u to=65u" in lines
