@@ -96,5 +96,15 @@ let tap_vnbias_ramp_mv = tap_vnbias_ramp*1e3
 let tap_vpcas_ramp_mv = tap_vpcas_ramp*1e3
 print tap_vnbias_run_mv tap_vnbias_pd_mv tap_vpbias_run_mv tap_vpbias_pd_mv tap_vpcas_run_mv tap_vpcas_pd_mv
 print tap_vnbias_ramp_mv tap_vpcas_ramp_mv
+
+* wake-up waveform from 65 to 110 us into wake.txt for the datasheet
+* This comes last because linearize makes a new current plot. Its indices count the 20 ns step of tran.
+linearize v(vout)
+let wake_time = time[3250,5500]
+let wake_vout = v(vout)[3250,5500]
+setscale wake_time
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt wake_vout
 .endc
 .end
