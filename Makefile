@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: transfer sim test unit layout png crossings signoff pending clean
+.PHONY: transfer sim test unit layout png datasheet crossings signoff pending clean
 
 # Typical-corner transfer: trim at 27 C and sweep -40 to 125 C
 transfer: layout
@@ -39,6 +39,13 @@ build/gds/%.gds: layout/%.tcl
 # Pictures of the drawn cells in doc/, needs the klayout Python module
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(patsubst build/gds/%.gds,%,$(LAYOUTS))
+
+# Datasheet curves and characteristics table from the sign-off runs, for example RUN=build/full3
+RUN ?= build/signoff/bantos
+CORE_RUN ?= build/signoff/bantos_core
+datasheet: $(PYTHON)
+	$(VENV)/bin/pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet.py $(RUN) $(CORE_RUN)
 
 # Every testbench at the crossings of the ranges, eight at a time, outside CI; logs in build/crossings
 CROSSINGS := ss_n40C_3v0 ff_125C_3v0 ff_n40C_3v6 ss_125C_3v0 ff_reshigh_n40C_3v6 ss_reslow_125C_3v0
