@@ -4,6 +4,7 @@
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -132,7 +133,7 @@ def read_values(path, rows):
             number_value = float(value)
         except ValueError:
             raise DatasheetError(f"{path}:{number}: the value {value!r} of row {name} is not a number") from None
-        if number_value != number_value or abs(number_value) == float("inf"):
+        if not math.isfinite(number_value):
             raise DatasheetError(f"{path}:{number}: the value {value!r} of row {name} is not finite")
         try:
             place = read_where(where)
@@ -213,7 +214,9 @@ def read_wake(run):
                 try:
                     time, vout = map(float, line.split())
                 except ValueError:
-                    raise DatasheetError(f"{path}:{number} is not a time and a voltage") from None
+                    time = vout = math.nan
+                if not math.isfinite(time) or not math.isfinite(vout):
+                    raise DatasheetError(f"{path}:{number} is not a time and a voltage")
                 points.append((time * 1e6, vout))
         resting = [vout for time, vout in points if time <= WAKE_RELEASE_US]
         if not resting or points[-1][0] <= WAKE_RELEASE_US:
@@ -292,9 +295,10 @@ def characteristics(runs):
             cells = [f"{row.about} (``{row.name}``)", *summary(row, run), row.limit_text(), row.unit, source(row, run)]
             lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
     typical = " and ".join(sorted({run.typical for run in runs}))
-    lines += ["", f"Each row's minimum and maximum are taken over every corner, condition and mismatch sample of its run, "
-              f"and its typical value at {typical} without mismatch, the worst of them where the row runs at several "
-              "conditions there. An em dash in the typical column means that the row runs only on mismatch samples or only at other corners.", ""]
+    lines += ["", f"Each row's minimum and maximum are taken over every corner, condition and mismatch sample of its "
+              f"run, and its typical value at {typical} without mismatch, the worst of them where the row runs at "
+              "several conditions there. An em dash in the typical column means that the row runs only on mismatch "
+              "samples or only at other corners.", ""]
     lines += [f"* Run {run.name}: {run.netlists}." for run in runs]
     return "\n".join(lines) + "\n"
 
@@ -348,11 +352,19 @@ def plot_stress(axes, run, table, limit):
     axes.set_ylabel("Worst thin-oxide terminal voltage (V)")
 
 
-def draw(path, plot, *args):
-    import matplotlib
+def plotting():
+    """pyplot on the Agg backend."""
+    try:
+        import matplotlib
+    except ImportError:
+        raise DatasheetError("matplotlib is not installed; make datasheet installs it into build/venv") from None
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    return pyplot
 
+
+def draw(path, plot, *args):
+    pyplot = plotting()
     figure, axes = pyplot.subplots(figsize=(6.4, 3.8), dpi=100)
     plot(axes, *args)
     axes.grid(True, linewidth=0.3)
@@ -380,6 +392,7 @@ def main(argv=None):
         waves = read_wake(sensor)
         stress, stress_limit = stress_by_mode(sensor)
         table = characteristics(runs)
+        plotting()
     except (DatasheetError, OSError) as error:
         print(f"Error: datasheet: {error}", file=sys.stderr)
         return 1

@@ -143,6 +143,13 @@ def test_missing_wake_waveform_fails(run, tmp_path, capsys):
     fails(capsys, [str(run)], "does not write its waveform", tmp_path / "doc")
 
 
+@pytest.mark.parametrize("garbled", ["nan(ind)", "nan", "1.83 V"])
+def test_garbled_wake_waveform_fails(run, tmp_path, capsys, garbled):
+    wake = run / "spec" / "power" / "tt_27C_3v3" / "wake.txt"
+    wake.write_text(wake.read_text().replace("1.8300000000e+00", garbled, 1))
+    fails(capsys, [str(run)], "wake.txt:4 is not a time and a voltage", tmp_path / "doc")
+
+
 def test_missing_stress_mode_fails(run, tmp_path, capsys):
     values = run / "spec" / "values.csv"
     values.write_text(re.sub(r"(?m)^stress_ramp_pd,ff_125C_3v6.*\n", "", values.read_text()))
