@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: transfer sim test unit layout png crossings model-transfer model-error signoff pending clean
+.PHONY: transfer sim test unit layout png datasheet crossings model-transfer model-error signoff pending clean
 
 # Typical-corner transfer: trim at 27 C and sweep -40 to 125 C
 transfer: layout
@@ -40,6 +40,12 @@ build/gds/%.gds: layout/%.tcl
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(patsubst build/gds/%.gds,%,$(LAYOUTS))
 
+# Datasheet curves and characteristics table from the sign-off runs, for example RUN=build/full3
+RUN ?= build/signoff/bantos
+CORE_RUN ?= build/signoff/bantos_core
+datasheet: $(PYTHON)
+	$(PYTHON) scripts/datasheet.py $(RUN) $(CORE_RUN)
+
 # Every testbench at the crossings of the ranges, eight at a time, outside CI; logs in build/crossings
 CROSSINGS := ss_n40C_3v0 ff_125C_3v0 ff_n40C_3v6 ss_125C_3v0 ff_reshigh_n40C_3v6 ss_reslow_125C_3v0
 CROSSING_BENCHES := power supply stability trim stress
@@ -51,7 +57,6 @@ crossings: layout
 	@cat build/crossings/*.log | grep -E '^(row|[a-z]+ [a-z0-9_]+C_3v[06]|[a-z]+ [a-z0-9_]+ vdd)' || true
 
 # Records from the Verilog-A model, with the parameters of a sign-off run
-RUN ?= build/signoff/bantos
 model-transfer model-error: model-%: $(PYTHON)
 	$(PYTHON) -m bantos.model_records $* --run $(RUN)
 
