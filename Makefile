@@ -40,7 +40,7 @@ build/gds/%.gds: layout/%.tcl
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(patsubst build/gds/%.gds,%,$(LAYOUTS))
 
-# Datasheet curves and characteristics table from the sign-off runs, for example RUN=build/full3
+# Datasheet curves and characteristics table from the sign-off runs
 RUN ?= build/signoff/bantos
 CORE_RUN ?= build/signoff/bantos_core
 datasheet: $(PYTHON)

@@ -13,7 +13,7 @@ TEMPERATURES = range(-40, 126, 15)
 SAME_SAMPLE_UV = 1.0    # the two runs of one sample must read the same at code 64
 
 
-def _sweep(log):
+def sweep_readings(log):
     """[(temp, vout)] from the log of the temperature loop."""
     rows = re.findall(r"(?ms)^sweep_temp (\S+)\s*$(?:(?!^sweep_temp ).)*?^vout_at\s*=\s*(\S+)\s*$", log)
     temperatures = [float(temp) for temp, _ in rows]
@@ -55,7 +55,7 @@ def run(folder):
     print(f"landing_mv = {landing:.4f}")
 
     # Error against the ideal line
-    errors = [(temp, (vout - trim.ideal(temp)) / trim.SLOPE) for temp, vout in _sweep(log)]
+    errors = [(temp, (vout - trim.ideal(temp)) / trim.SLOPE) for temp, vout in sweep_readings(log)]
     for temp, error in errors:
         print(f"trim: {temp:6.1f} C  error {error:+.3f} C")
     worst = max(errors, key=lambda pair: abs(pair[1]))

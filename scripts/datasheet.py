@@ -173,7 +173,7 @@ def read_sweep(folder):
     """[(temp, vout)] of one trim run's temperature sweep."""
     path = folder / "sweep.log"
     try:
-        return trim_bench._sweep(path.read_text())
+        return trim_bench.sweep_readings(path.read_text())
     except FileNotFoundError:
         raise DatasheetError(f"there is no {path}") from None
     except trim_bench.BenchError as error:

@@ -13,7 +13,7 @@ def sweep_log(values):
 
 def test_reads_the_sweep_in_order():
     values = [(temp, 1.4 + 0.006 * (temp + 40)) for temp in TEMPERATURES]
-    rows = trim_bench._sweep(sweep_log(values))
+    rows = trim_bench.sweep_readings(sweep_log(values))
     assert rows[0] == (-40.0, pytest.approx(1.4))
     assert rows[-1][0] == 125.0 and rows[-1][1] == pytest.approx(1.4 + 0.006 * 165)
 
@@ -21,9 +21,9 @@ def test_reads_the_sweep_in_order():
 def test_short_or_garbled_sweep_fails():
     values = [(temp, 1.8) for temp in TEMPERATURES]
     with pytest.raises(BenchError):
-        trim_bench._sweep(sweep_log(values[:-1]))
+        trim_bench.sweep_readings(sweep_log(values[:-1]))
     with pytest.raises(BenchError):
-        trim_bench._sweep(sweep_log(values).replace("vout_at = 1.8\n", "vout_at = nope\n", 1))
+        trim_bench.sweep_readings(sweep_log(values).replace("vout_at = 1.8\n", "vout_at = nope\n", 1))
 
 
 def test_needs_signoff_environment(monkeypatch):
@@ -35,4 +35,4 @@ def test_point_without_reading_is_not_paired_with_the_next():
     values = [(temp, 1.8) for temp in TEMPERATURES]
     log = sweep_log(values).replace("vout_at = 1.8\n", "", 1)
     with pytest.raises(BenchError):
-        trim_bench._sweep(log)
+        trim_bench.sweep_readings(log)
