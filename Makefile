@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: transfer sim test unit layout png datasheet crossings model-transfer model-error signoff pending clean
+.PHONY: transfer sim test unit layout png datasheet crossings model-transfer model-error model-parameters signoff pending clean
 
 # Typical-corner transfer: trim at 27 C and sweep -40 to 125 C
 transfer: layout
@@ -57,7 +57,7 @@ crossings: layout
 	@cat build/crossings/*.log | grep -E '^(row|[a-z]+ [a-z0-9_]+C_3v[06]|[a-z]+ [a-z0-9_]+ vdd)' || true
 
 # Records from the Verilog-A model, with the parameters of a sign-off run
-model-transfer model-error: model-%: $(PYTHON)
+model-transfer model-error model-parameters: model-%: $(PYTHON)
 	$(PYTHON) -m bantos.model_records $* --run $(RUN)
 
 signoff: layout

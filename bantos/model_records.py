@@ -141,6 +141,24 @@ def error_table(results):
     return simple_table(["Corner", "Trim code", "Worst error after trim", "At"], rows)
 
 
+UNITS = {"ptat_gain": ("mV/K", 1e3), "ptat_offset": ("mV", 1e3), "ptat_curvature": ("uV/K^2", 1e6),
+         "trim_step": ("% per code", 1e2), "line_sens": ("mV/V", 1e3), "rout": ("Ohm", 1), "rout_pd": ("MOhm", 1e-6),
+         "rest_ratio": ("of VDDH", 1), "idd_run": ("uA", 1e6), "idd_run_slope": ("uA/V", 1e6), "idd_pd": ("uA", 1e6),
+         "tau_wake": ("us", 1e6)}
+
+
+def parameter_table(parameters):
+    """The fitted parameters of each corner, in the units of the datasheet."""
+    corners = list(parameters)
+    rows = []
+    for name, (unit, scale) in UNITS.items():
+        missing = [corner for corner in corners if name not in parameters[corner]]
+        if missing:
+            raise RecordError(f"no {name} in the parameters of {', '.join(missing)}")
+        rows.append([f"``{name}``", unit, *(f"{parameters[corner][name] * scale:.5g}" for corner in corners)])
+    return simple_table(["Parameter", "Unit", *corners], rows)
+
+
 def plot(results, target, kind):
     try:
         import matplotlib
@@ -188,7 +206,7 @@ def record(document, name, command, body):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bantos.model_records", description=__doc__)
-    parser.add_argument("kind", choices=["transfer", "error"])
+    parser.add_argument("kind", choices=["transfer", "error", "parameters"])
     parser.add_argument("--run", default="build/signoff/bantos", help="sign-off run folder with the model bench's runs")
     parser.add_argument("--out", default="build/model_records", help="work folder")
     parser.add_argument("--doc", default="doc/model_records.rst", help="records document")
@@ -197,6 +215,12 @@ def main(argv=None):
     try:
         print(f"model records: reading parameters from {args.run}", flush=True)
         parameters = corner_parameters(Path(args.run))
+        if args.kind == "parameters":
+            body = parameter_table(parameters)
+            print(body)
+            record(Path(args.doc), args.kind, command, body)
+            print(f"model records: wrote the parameters record in {args.doc}")
+            return 0
         osdi = compile_model(Path(args.out))
         results = {}
         for corner, values in parameters.items():

@@ -8,6 +8,35 @@ figure that the model row of the sign-off reports, at 27 C over VDDH and code. A
 follows the PTAT law that the bench fitted through three temperatures (-40, 27 and 125 C at code
 64), so the records show the model's curvature and not any further detail of the transistors.
 
+Fitted parameters
+-----------------
+
+The parameters that the model bench fitted at each corner, in the units of the datasheet. The
+defaults in the model are those of tt_27C_3v3.
+
+.. parameters record
+
+==================  ==========  ==========  ===========  ===========
+Parameter           Unit        tt_27C_3v3  ss_n40C_3v0  ff_125C_3v6
+==================  ==========  ==========  ===========  ===========
+``ptat_gain``       mV/K        6.1556      6.1459       6.1677
+``ptat_offset``     mV          -20.281     -17.691      -23.215
+``ptat_curvature``  uV/K^2      0.34375     0.32106      0.38676
+``trim_step``       % per code  0.12449     0.1245       0.12448
+``line_sens``       mV/V        1.5033      1.5183       1.41
+``rout``            Ohm         21          19.5         19
+``rout_pd``         MOhm        241         247.8        233.12
+``rest_ratio``      of VDDH     0.49355     0.4905       0.49627
+``idd_run``         uA          90.186      83.319       101.42
+``idd_run_slope``   uA/V        10.152      9.3793       11.362
+``idd_pd``          uA          2.8362      2.5329       3.2694
+``tau_wake``        us          1.5278      1.804        1.2566
+==================  ==========  ==========  ===========  ===========
+
+Made by ``make model-parameters RUN=build/model_run``.
+
+.. end of parameters record
+
 Transfer at every code
 ----------------------
 

@@ -41,6 +41,11 @@ module bantos(vddh, vddl, vss, pd, trim6, trim5, trim4, trim3, trim2, trim1, tri
     parameter real logic_width = 20e-3 from (0:inf);    // V, width of the threshold around vddl/2
     parameter real g_input = 1e-12 from [0:inf);        // S, leakage to vss
 
+    // Supplies present; modelling choices, since the sensor is specified only from 3.0 V VDDH and 1.71 V vddl
+    parameter real vddh_on = 2.5 from (0:inf);          // V
+    parameter real vddl_on = 0.9 from (0:inf);          // V
+    parameter real supply_width = 50e-3 from (0:inf);   // V
+
     real temp_k, half_vddl, code, enabled, vptat, vtarget, vrest, vaim, g_out;
 
     analog function real logic_high;
@@ -61,7 +66,8 @@ module bantos(vddh, vddl, vss, pd, trim6, trim5, trim4, trim3, trim2, trim1, tri
              + 4 * logic_high(V(trim2, vss), half_vddl, logic_width)
              + 2 * logic_high(V(trim1, vss), half_vddl, logic_width)
              + logic_high(V(trim0, vss), half_vddl, logic_width);
-        enabled = 1 - logic_high(V(pd, vss), half_vddl, logic_width);
+        enabled = (1 - logic_high(V(pd, vss), half_vddl, logic_width))
+                * logic_high(V(vddh, vss), vddh_on, supply_width) * logic_high(V(vddl, vss), vddl_on, supply_width);
 
         // running and powered-down output levels
         vptat = ptat_gain * temp_k + ptat_offset + ptat_curvature * (temp_k - tnom_k) * (temp_k - tnom_k);

@@ -91,3 +91,14 @@ def test_wake_up_settles_as_two_lags(osdi):
     assert fit_wake(values["wake"], step) == pytest.approx(1e-6, rel=0.02)
     assert values["wake"] == pytest.approx(1e-6 * 5.84, rel=0.01)
     assert math.isfinite(values["wake"])
+
+
+def test_powered_down_without_vddl(osdi):
+    values = simulate(osdi, "option temp=27\nalter vvddl dc = 0\nop\nlet out = v(vout)\nlet idd = -i(vvddh)\nprint out idd")
+    assert values["out"] == pytest.approx(1.65, abs=1e-6)
+    assert values["idd"] == pytest.approx(3e-6, rel=1e-6)
+
+
+def test_off_below_the_supply_threshold(osdi):
+    values = simulate(osdi, "option temp=27\nalter vvddh dc = 1.0\nop\nlet out = v(vout)\nprint out")
+    assert values["out"] == pytest.approx(0.5, abs=1e-6)

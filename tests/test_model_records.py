@@ -107,3 +107,17 @@ def test_simple_table_lines_up():
     lines = table.splitlines()
     assert lines[0] == "===========  ===="
     assert lines[4] == "ss_n40C_3v0  7"
+
+
+def test_parameter_table_scales_to_its_units():
+    parameters = {name: 1.0 for name in model_records.UNITS}
+    parameters.update(ptat_gain=6.1556e-3, idd_pd=2.8362e-6)
+    table = model_records.parameter_table({"tt_27C_3v3": parameters, "ff_125C_3v6": dict(parameters, ptat_gain=6.2e-3)})
+    rows = {line.split()[0]: line.split()[1:] for line in table.splitlines()[3:-1]}
+    assert rows["``ptat_gain``"] == ["mV/K", "6.1556", "6.2"]
+    assert rows["``idd_pd``"] == ["uA", "2.8362", "2.8362"]
+
+
+def test_parameter_table_needs_every_parameter():
+    with pytest.raises(RecordError):
+        model_records.parameter_table({"tt_27C_3v3": {"ptat_gain": 6e-3}})
