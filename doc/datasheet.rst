@@ -200,6 +200,55 @@ per-device table of each run is written to ``stress_devices.csv`` in its run fol
    tt_27C_3v3, ss_n40C_3v0 and ff_125C_3v6, extracted bantos_core_amp and bantos_ptat with the
    other blocks as schematics.
 
+Verilog-A model
+---------------
+
+model/bantos.va is a behavioural model of the whole macro with the pins of the subcircuit, for
+top-level simulation in ngspice. Compile it with OpenVAF and load it before the circuit is read:
+
+.. code-block:: spice
+
+   * openvaf model/bantos.va -o bantos.osdi
+   .model bantos_typ bantos
+   n1 vddh vddl vss pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 vout bantos_typ
+   .control
+   pre_osdi bantos.osdi
+   .endc
+
+Running, the model's output level is
+
+   vout = (ptat_gain × T + ptat_offset + ptat_curvature × (T − tnom_k)²) × (1 + trim_step × (code − trim_mid)) + line_sens × (VDDH − vddh_nom)
+
+with T the die temperature in kelvin (the simulator's temperature) and code the value on trim6 ..
+trim0, each pin compared with vddl/2. vout reaches that level through two equal lags of
+``tau_wake`` and the source resistance ``rout``. Powered down (pd high, vddl under ``vddl_on`` or
+VDDH under ``vddh_on``), vout goes to ``rest_ratio`` × VDDH through ``rout_pd``. VDDH draws
+``idd_run`` + ``idd_run_slope`` × (VDDH − ``vddh_nom``) running and ``idd_pd`` × VDDH /
+``vddh_nom`` powered down, plus the output current. The model is continuous in time, since
+OpenVAF does not support event functions.
+
+The model bench of the sign-off run fits these parameters at each corner from transistor runs at
+27 C. The PTAT law comes from the output at code 64 and 3.3 V at -40, 27 and 125 C, the trim step
+from the trim chain alone at codes 0, 64 and 127, ``line_sens`` and the running current from 3.0
+and 3.6 V, ``rout`` from 2 uA pushed into vout, the rest level, ``rout_pd`` and ``idd_pd`` from DC
+operating points powered down, and ``tau_wake`` from the wake-up time after 30 us of power-down.
+The bench then compares the model with the transistors at 27 C over VDDH 3.0, 3.3 and 3.6 V and
+codes 0, 32, 64, 96 and 127. The worst difference is row ``model`` in the table above. The
+defaults in the model are the fit at tt_27C_3v3, and the fitted values of every corner, the
+transfer at every code from -40 to 125 C and the error after trim predicted by the model are in
+Model records. ``vddh_on`` (2.5 V) and ``vddl_on`` (0.9 V) are modelling choices and were not
+fitted, because the sensor is specified only from 3.0 V and 1.71 V.
+
+.. figure:: model_error.png
+
+   Error after the one-point trim at 27 C predicted by the model with the parameters of each
+   corner (model, not transistors).
+
+The model does not cover mismatch, noise, the dip of vout during wake-up and start-up (see the
+wake-up figure), the vddl current, or any curvature beyond the three-point fit. Powered down, the
+transistor output is held only by leakage and a one-way follower, which a linear ``rout_pd``
+describes only for currents of a nanoampere or less.
+
 Layout
 ------
 
