@@ -145,19 +145,25 @@ The sensor powers down while pd is high or vddl is absent. The divider taps and 
 stay on in power-down, so that the protection devices stay biased, and VDDH still draws the
 powered-down current given in the table (row ``idd_pd``). The running current is row ``idd``.
 
-In power-down vout is held by a follower at a rest level, which is not a temperature reading. In
-the power bench (see the wake-up figure), after 30 us in power-down vout rested at 1.27 V at
-tt_27C_3v3, 1.02 V at ss_n40C_3v0 and 1.63 V at ff_125C_3v6. After pd falls, vout first dips (to
-0.43 V at ss_n40C_3v0) and then settles. You must discard ADC readings until the wake-up time of
-row ``wake`` has passed, and the same holds for the start-up time of row ``startup`` after VDDH
-ramps up.
+In power-down vout is not a temperature reading. The buffer's output stage is off, and only a
+follower from vpbias keeps vout from falling more than about one threshold below vpbias, so vout
+is held by that one-way pull-up and by leakage. It sits near 1.0 to 1.6 V after tens of
+microseconds (table below) and drifts towards its DC level, about 0.49 VDDH (``rest_ratio`` in
+Model records), over a long power-down. A load that draws 1 nA from vout moves it by about
+0.24 V (model bench, powered-down operating point at tt_27C_3v3), so nothing on your side may rely
+on its level while pd is high.
+
+After pd falls, vout first dips and then settles, as the figure shows. You must discard ADC
+readings until the wake-up time of row ``wake`` has passed, and the same holds for the start-up
+time of row ``startup`` after VDDH ramps up.
+
+.. include:: datasheet_wake.rst
 
 .. figure:: datasheet_wake.png
 
    Wake-up after 30 us of power-down, pd released at 70 us, trim code 64, at tt_27C_3v3,
-   ss_n40C_3v0 and ff_125C_3v6. Power bench run by ``signoff sim signoff/bantos.toml power`` at
-   those corners on the circuit of the sign-off run, since the sign-off run predates the bench's
-   waveform file. Extracted bantos_core_amp and bantos_ptat with the other blocks as schematics.
+   ss_n40C_3v0 and ff_125C_3v6. Power bench of the sign-off run, extracted bantos_core_amp and
+   bantos_ptat with the other blocks as schematics.
 
 Thin-oxide stress
 -----------------
@@ -166,33 +172,11 @@ The stress bench runs at VDDH = 3.6 V at each corner's process and temperature a
 thin-oxide device on all six terminal pairs through four modes: power-down at 40 us and wake-up at
 70 us (wake), VDDH off and ramped again with pd high (ramp_pd), vddl lost and VDDH ramped before
 vddl returns (vddl_absent), and the DC operating points running and powered down (dc). The table
-gives the worst terminal voltage of each mode from the sign-off run, against the 1.95 V limit. The
-per-device table of each run is written to ``stress_devices.csv`` in its run folder.
+gives the worst terminal voltage of each mode from the sign-off run, against the 1.95 V limit, and
+marks each figure over it. The per-device table of each run is written to ``stress_devices.csv``
+in its run folder.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Mode (V)
-     - tt_27C_3v3
-     - ss_n40C_3v0
-     - ff_125C_3v6
-   * - wake
-     - 1.9506
-     - 1.9956
-     - 1.9721
-   * - ramp_pd
-     - 1.9436
-     - 1.9901
-     - 1.9722
-   * - vddl_absent
-     - 1.9375
-     - 2.0167
-     - 1.9319
-   * - dc
-     - 1.8183
-     - 1.8025
-     - 1.89
+.. include:: datasheet_stress.rst
 
 .. figure:: datasheet_stress.png
 
@@ -283,7 +267,6 @@ The following rows are not met in the sign-off run and are listed in ``signoff/p
   to 3.7375 C at ff_125C_3v6 in sample 20.
 * The protection taps deviate from their ratios by more than 60 mV at every corner (row
   ``tap_deviation``), up to 76.631 mV at ss_n40C_3v0.
-* Row ``model`` is not measured.
 
 The stretch goals of 2 C after trim over the mismatch samples and of 10 us wake-up are not met
 either (rows ``trim_error_mc_stretch`` and ``wake_stretch``). Two further items stay open in

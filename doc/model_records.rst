@@ -33,7 +33,7 @@ Parameter           Unit        tt_27C_3v3  ss_n40C_3v0  ff_125C_3v6
 ``tau_wake``        us          1.5278      1.804        1.2566
 ==================  ==========  ==========  ===========  ===========
 
-Made by ``make model-parameters RUN=build/model_run``.
+Made by ``make model-parameters RUN=/work/run1/build/signoff/bantos``.
 
 .. end of parameters record
 
@@ -60,7 +60,7 @@ ff_125C_3v6  64    1.4165 V  1.8280 V  2.4362 V  6.1797 mV/K
 ff_125C_3v6  127   1.5276 V  1.9714 V  2.6272 V  6.6643 mV/K
 ===========  ====  ========  ========  ========  ===========
 
-Made by ``make model-transfer``.
+Made by ``make model-transfer RUN=/work/run1/build/signoff/bantos``.
 
 .. end of transfer record
 
@@ -81,6 +81,6 @@ ss_n40C_3v0  53         1.698 C                 125 C
 ff_125C_3v6  52         1.812 C                 125 C
 ===========  =========  ======================  =====
 
-Made by ``make model-error``.
+Made by ``make model-error RUN=/work/run1/build/signoff/bantos``.
 
 .. end of error record

@@ -57,7 +57,8 @@ def test_min_typ_max_of_each_row():
 def test_row_without_values_is_not_measured():
     run = datasheet.read_run(CASES / "run", CASES / "signoff")
     rows = table_rows(datasheet.characteristics([run]))
-    assert rows["model"] == ["not measured"] * 3 + ["at most 1.8", "mV", "model"]
+    assert rows["model"][:5] == ["not measured"] * 3 + ["at most 1.8", "mV"]
+    assert rows["model"][5].startswith("model against")
 
 
 def test_table_says_that_it_is_generated():
@@ -159,10 +160,27 @@ def test_missing_stress_mode_fails(run, tmp_path, capsys):
 # Whole run
 
 def test_writes_four_plots_and_the_table(tmp_path):
-    pytest.importorskip("matplotlib", reason="make datasheet installs matplotlib into build/venv")
     print("datasheet test: plots and table of the typed-in run")
     doc = tmp_path / "doc"
     assert datasheet.main([str(CASES / "run"), *SIGNOFF, "--doc", str(doc)]) == 0
     for name in ["vout", "error", "wake", "stress"]:
         assert (doc / f"datasheet_{name}.png").read_bytes()[:4] == b"\x89PNG"
     assert "trim_error" in (doc / "datasheet_characteristics.rst").read_text()
+    assert "vddl_absent" in (doc / "datasheet_stress.rst").read_text()
+    assert "Lowest vout" in (doc / "datasheet_wake.rst").read_text()
+
+
+def test_wake_levels_at_release_lowest_and_end():
+    points = [(65.0, 1.27), (70.0, 1.26), (72.0, 1.9), (75.0, 0.6), (80.0, 1.83), (110.0, 1.827)]
+    assert datasheet.wake_levels(points) == (1.26, 0.6, 1.827)
+    assert datasheet.wake_levels(points[:2] + [(72.0, 0.5), (75.0, 0.7), (110.0, 1.8)]) == (1.26, 0.5, 1.8)
+
+
+def test_stress_table_marks_each_mode_over_its_limit():
+    run = datasheet.read_run(CASES / "run", CASES / "signoff")
+    table, limit = datasheet.stress_by_mode(run)
+    lines = datasheet.stress_table(run, table, limit).splitlines()
+    absent = lines.index("   * - vddl_absent")
+    assert lines[absent + 1:absent + 4] == ["     - 1.93", "     - 2.01 (over)", "     - 1.92"]
+    dc = lines.index("   * - dc")
+    assert lines[dc + 1:dc + 4] == ["     - 1.81", "     - 1.8", "     - 1.89"]
