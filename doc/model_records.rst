@@ -12,7 +12,8 @@ Fitted parameters
 -----------------
 
 The parameters that the model bench fitted at each corner, in the units of the datasheet. The
-defaults in the model are those of tt_27C_3v3.
+bench runs every corner at 27 C and takes its own supplies, so a corner here stands for its device
+and resistor models only. The defaults in the model are those of tt_27C_3v3.
 
 .. parameters record
 
