@@ -16,7 +16,7 @@ CODES = (0, 32, 64, 96, 127)
 MIDSCALE = 64
 FIT_TEMPERATURES = (-40.0, 27.0, 125.0)
 COMPARE_TEMP = 27.0
-TRIM_VOLTS = 1.8        # across the trim chain alone, its level in the core at 27 C
+TRIM_VOLTS = 0.9        # across the trim chain alone, vptat at 27 C
 PROBE_UA = 2.0          # pushed into vout to read the source resistance
 PROBE_DOWN_NA = 1.0     # drawn from vout powered down, where it is held only by leakage
 WAKE_BAND_MV = 3.0      # wake-up ends within 0.5 C of the running output
@@ -25,6 +25,10 @@ KELVIN = 273.15
 
 def point(vddh, code):
     return f"v{round(vddh * 10)}_c{code}"
+
+
+def at_temperature(temp):
+    return f"vout_t{round(temp)}".replace("-", "m")
 
 
 # Parameter fits
@@ -119,7 +123,7 @@ def _grid(folder, vddh):
         control += set_code(MIDSCALE) + [f"alter iprobe dc = {PROBE_UA:g}u", reading("vout_probe"), "alter iprobe dc = 0"]
         for temp in FIT_TEMPERATURES:
             if temp != COMPARE_TEMP:
-                control += [f"option temp={temp:g}", reading(f"vout_t{round(temp)}".replace("-", "m"))]
+                control += [f"option temp={temp:g}", reading(at_temperature(temp))]
     text = deck(f"model bench: VDDH {vddh:g} V", MIDSCALE, "\n".join(control), vddh=f"{vddh:g}",
                 temp=COMPARE_TEMP, extra="\n* output probe\niprobe 0 vout dc 0\n")
     log = simulate(folder, f"grid_{round(vddh * 10)}", text, "model")
@@ -130,7 +134,7 @@ def _grid(folder, vddh):
         extra["probe"] = settled(log, "vout_probe")
         for temp in FIT_TEMPERATURES:
             if temp != COMPARE_TEMP:
-                extra[temp] = settled(log, f"vout_t{round(temp)}".replace("-", "m"))
+                extra[temp] = settled(log, at_temperature(temp))
     return readings, currents, extra, log
 
 

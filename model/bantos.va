@@ -17,7 +17,7 @@ module bantos(vddh, vddl, vss, pd, trim6, trim5, trim4, trim3, trim2, trim1, tri
     parameter real tnom_k = 300.15 from (0:inf);        // K
 
     // Gain trim: 1 + trim_step*(code - trim_mid), code = trim6..trim0
-    parameter real trim_step = 1.24494e-3;              // per code
+    parameter real trim_step = 1.24484e-3;              // per code
     parameter real trim_mid = 64;
 
     // Supply

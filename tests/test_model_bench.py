@@ -95,3 +95,8 @@ def test_point_names_supply_and_code():
 def test_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main() == 1
+
+
+def test_temperature_names_have_no_minus_sign():
+    assert model_bench.at_temperature(-40.0) == "vout_tm40"
+    assert model_bench.at_temperature(125.0) == "vout_t125"
