@@ -39,9 +39,12 @@ FOLLOWER_DEVICES = 3
 GATE_CAP_SIDE = 7
 
 # output capacitors, split between the rails in the ratio of each tap
-HALF_CAPS = 4
-CAS_CAPS_HIGH = 2
-CAS_CAPS_LOW = 4
+# About 60 pF on vnbias and vpbias and 45 pF on vpcas. The loads' own capacitance, which does not
+# split in the tap ratio, then stays a small part of each node while the followers are off on a
+# supply ramp, and an edge of 1 pC moves vnbias or vpbias by under 20 mV.
+HALF_CAPS = 12
+CAS_CAPS_HIGH = 6
+CAS_CAPS_LOW = 12
 
 
 def resistor(name, top, bottom, width=RES_W, length=RES_L, body="vss"):
