@@ -50,7 +50,8 @@ xpclampin clamp clampslow vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.1
 xnclampin clamp clampslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpclampb clampb clamp vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnclampb clampb clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpclampout clampk clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Raise clampk over a few ns. A 1 ns edge kicks the drain of the latch input it gates past 1.95 V.
+xpclampout clampk clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnclampout clampk clampb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tie delay, slow entry and fast release
@@ -174,12 +175,14 @@ xpboost boost boostoff vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 
 xnboost boost boostoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NMOS domain drivers
-* pdn_b falls over about 0.1 us, so that the gates it turns off do not throw the nodes they tie.
-* It rises through a long device, so that its load is charged from vnbias after the boost is on.
-xppdn pdn clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pdn rises in about 20 ns and pdn_b falls in about 30 ns, both through long devices. A faster pdn
+* rise overshoots past vnbias and takes the core amplifier's clamped nodes under vss, and a faster
+* pdn_b fall takes pdn_b itself under vss at the tie edge. pdn_b rises slowly, so that its load is
+* charged from vnbias after the boost is on.
+xppdn pdn clampb vnbias vnbias sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnpdn pdn clampb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppdnb pdn_b tiek vnbias vnbias sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnpdnb pdn_b tiek vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnpdnb pdn_b tiek vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * transfer gate level, three quarters of the way from vpbias to vddh
 * Four matched diodes split vddh to vpbias, so the level does not depend on their current. The
