@@ -71,6 +71,16 @@ The row is met at every corner. The worst terminal voltage fell at tt_27C_3v3 (f
 ss_n40C_3v0 (from 2.017 V) and rose at ff_125C_3v6 (from 1.972 V), where the buffer's xdowncas
 reaches 1.988 V drain to source while vout overshoots to about 3.07 V on the first ramp.
 
+The other benches were run at the three corners with the same netlists. The running current at
+tt_27C_3v3 stays at 90.2 uA, the powered-down current at ff_125C_3v6 reads 3.78 uA (from 3.77 uA),
+wake-up takes at most 14.8 us and start-up at most 13.9 us, and the trim error stays at 1.44, 1.61
+and 1.89 C. The core loop's phase margin falls from 60.16 to 60.01 degrees at ss_n40C_3v0, which a
+run with only the vpcas capacitors at their former size (60.04 degrees) and one with only the
+converter at its former sizes (60.02 degrees) place on the larger vnbias and vpbias capacitors.
+The landing at tt_27C_3v3 reads 0.918 mV (from 0.899 mV), and the line figure at ff_125C_3v6 and
+125 C 1.00 mV (from 0.99 mV). The stress bench's running operating point at ff_125C_3v6 and -40 C
+now converges only through ngspice's transient fallback and reaches the same state.
+
 ## What limits the figure
 
 Three cases remain at about half their former size. On the first ramp vnbias lags by 29 to 35 mV
