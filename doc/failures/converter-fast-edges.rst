@@ -11,8 +11,8 @@ and the PTAT core's tie x37, gate to drain, 1.965 V at the tie edge.
 Cause
 -----
 Each of these edges came within a few ns. pdn rose through a short device and overshot past
-vnbias, which pulled the clamped node under vss, and pdn_b fell fast enough to undershoot vss. clampk
-rose in about 1 ns and kicked the drain of the latch input it gates. The sagging taps had hidden
+vnbias, which pulled the clamped node under vss, and pdn_b fell fast enough to undershoot vss.
+clampk rose in about 1 ns and kicked the drain of the latch input it gates. The sagging taps had hidden
 all three, because vnbias fell at the same edges and took the driven lines down with it.
 
 Fix
