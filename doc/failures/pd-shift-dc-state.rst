@@ -35,3 +35,12 @@ The operating point is then set by gmin across the junctions of the hold device,
 that sinks vout towards vpbias in power-down, such as a PMOS follower with its gate one threshold
 below vpbias behind a protection device and a switch on pdn, would give the node a level of its own
 in DC. The converter and the divider have no port on vout.
+
+Two resistive paths for vout were tried in the buffer and removed. 1 MOhm from vout to vpbias
+gave vout a level of its own, but the output's 10 pF then pulled vpbias 124 mV off its ratio when
+vddl was lost and VDDH ramped, and the worst stress at ss_n40C_3v0 rose from 2.003 V to 2.057 V
+(stress bench, 3.6 V). 1 MOhm from vout to vss instead raised the powered-down VDDH current at
+tt_27C_3v3 from 2.92 to 3.96 uA (power bench), which leaves no margin for the 5 uA row at
+ff_125C_3v6, and the worst stress at ss_n40C_3v0 to 2.012 V. Both runs had the core extracted and
+the other blocks as schematics. The operating point is left as it is, and vout powered down is
+treated as a node held by leakage, as the datasheet says.

@@ -45,3 +45,7 @@ at ff_125C_3v6 and 78 mV at ss_n40C_3v0. A slower pull-up of the buffer's cascod
 input pair drain vpbias by 122 mV at the tie edge. A clamp delay half as long again kept the
 buffer's drain ties under 1.95 V when vddl returns at ss_n40C_3v0, but raised the deviation at
 ff_125C_3v6 to 76 mV.
+
+The cases above 60 mV were later traced to the tap capacitors' split between the rails while the
+followers cannot conduct, and the row is met since the capacitors were made three times larger
+(failure note "Taps off their ratio while the followers cannot conduct").
