@@ -49,7 +49,9 @@ xclevel2 level vpbias sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * start-up sense, switched off by pdp
 * The long device sits above the switch, so that it holds the switch's source at vddh in power-down
 * and the switch alone takes the step to the tied level at wake-up.
-xsupply supsw vpbias vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* At L = 20 the source gave only 0.25 uA at ss, -40 C and 3.0 V, and no DC operating point of the
+* sensor reached the running reference without the transient fallback. L = 10 gives 0.48 uA there.
+xsupply supsw vpbias vddh vddh sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Hold the switch's source while the switch turns on, because the long device's channel charge
 * would otherwise throw it far below vss for a few nanoseconds. The switch's body is on its source,
 * so that a pdp undershoot at wake-up does not reach 1.95 V against vddh.
@@ -58,7 +60,7 @@ xsuswitch supa pdp supsw supsw sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0
 * Absorb the channel charge of the switch when it turns on.
 xcsupply vddh supa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsucas sumid vpcas supa supa sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Drop about 0.7 V across 1.6 MOhm while running, so that the cascode never spans the whole stack.
+* Drop 0.75 to 2.1 V across 1.6 MOhm while running, so that the cascode never spans the whole stack.
 xrsense0 sumid sensedrop1 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense1 sensedrop1 sensedrop2 vss sky130_fd_pr__res_high_po w=0.69 l=211
 xrsense2 sensedrop2 sensedrop3 vss sky130_fd_pr__res_high_po w=0.69 l=211
@@ -85,7 +87,9 @@ xsuoff sense pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 p
 
 * start-up kick, into vbn and the diode branch
 xsuinject sense sense vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsukick right sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Keep the kick weak, because the shorter source lifts sense faster at wake-up. With W = 0.7 and 1
+* the worst device of the stress bench at ss, 3.6 V rose to 2.03 V and 2.08 V.
+xsukick right sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * power-down clamps
 xclampp vbp pdp_b vddh vddh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
