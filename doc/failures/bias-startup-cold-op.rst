@@ -25,8 +25,9 @@ VDDH, and at -40 C the long channel passes little current. At ss, 3.0 V it carri
 running (0.39 V across the sense string instead of the 0.7 V it was sized for). With ideal taps
 and power-down lines and a shunt of 0.1 uS on every node, as in the solver's homotopies, this
 source could no longer hold its drain (supsw 0.38 V instead of 2.57 V). The reference then stayed
-off while the rest of the sensor moved, and the continuation folded before the start-up took over. A DC operating point therefore depended on a
-start-up that was only just strong enough at the cold corner.
+off while the rest of the sensor moved, and the continuation folded before the start-up took
+over. A DC operating point therefore depended on a start-up that was only just strong enough at
+the cold corner.
 
 Fix
 ---
