@@ -39,8 +39,9 @@ converge, but it lifted sense faster at wake-up and the worst device of the stre
 moves by less than 3 mV.
 
 With the fix every run of the stability, stress, power, supply and trim benches at the three
-corners, and at -40 and 125 C where the bench has those rows, prints fallback_ops 0 (`signoff sim signoff/bantos.toml BENCH --corner NAME --samples 0`,
-extracted core, other blocks schematic). The cost is 0.43 uA of running current at tt (90.62 uA)
+corners, and at -40 and 125 C where the bench has those rows, prints fallback_ops 0 (runs of
+`signoff sim signoff/bantos.toml BENCH --corner NAME --samples 0`, extracted core, other blocks
+schematic). The cost is 0.43 uA of running current at tt (90.62 uA)
 and about 1 us of start-up and wake-up time at ss (15.07 us and 15.73 us). The core loop's phase
 margin at tt, -40 C reads 59.99 deg instead of 60.61 deg. That figure moves by about 0.5 deg with
 the operating point's route alone, because several nodes at -40 C are held only by leakage (the
