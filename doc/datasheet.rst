@@ -135,8 +135,8 @@ more than 10 % from the ideal line (the core has not started) and a result outsi
 each of these cases it prints a line beginning with ``Error: trim:`` on standard error, prints no
 code and exits with status 2.
 
-For example, the trim bench at tt_27C_3v3 in the sign-off run read 1.827322 V at code 64 and 27 C.
-The command gives code 52 for that reading, and the trimmed output read 1.800001 V.
+For example, the trim bench at tt_27C_3v3 in the sign-off run read 1.827324 V at code 64 and 27 C.
+The command gives code 52 for that reading, and the trimmed output read 1.800040 V.
 
 Power-down and wake-up
 ----------------------
@@ -260,16 +260,14 @@ for oxide stress. No lifetime figure is given.
 The following rows are not met in the sign-off run and are listed in ``signoff/pending``:
 
 * The worst terminal voltage (rows ``stress``, ``stress_wake``, ``stress_ramp_pd`` and
-  ``stress_vddl_absent``) exceeds 1.95 V at ss_n40C_3v0 in every transient mode, up to 2.0167 V
-  in vddl_absent. It also exceeds it at ff_125C_3v6 in wake and ramp_pd, and at tt_27C_3v3 in
-  wake (1.9506 V).
-* The error after trim (row ``trim_error_mc``) exceeds 3.5 C in 2 of the 90 mismatch samples, up
-  to 3.7375 C at ff_125C_3v6 in sample 20.
-* The protection taps deviate from their ratios by more than 60 mV at every corner (row
-  ``tap_deviation``), up to 76.631 mV at ss_n40C_3v0.
+  ``stress_vddl_absent``) exceeds 1.95 V at ss_n40C_3v0 in every transient mode, up to 2.003 V at
+  start-up, and at ff_125C_3v6 in wake and ramp_pd (1.956 V). It is met at tt_27C_3v3.
+* The error after trim (row ``trim_error_mc``) exceeds 3.5 C in 6 of the 90 mismatch samples, up
+  to 4.04 C at tt_27C_3v3 in sample 16, always at 125 C.
 
 The stretch goals of 2 C after trim over the mismatch samples and of 10 us wake-up are not met
-either (rows ``trim_error_mc_stretch`` and ``wake_stretch``). Two further items stay open in
-``signoff/pending``. Some operating points of the stability and stress benches converge only
-through ngspice's transient fallback, and the powered-down DC operating point at ss_n40C_3v0 and
-3.6 V does not end with vout at its rest level.
+either (rows ``trim_error_mc_stretch`` and ``wake_stretch``). One further item stays open in
+``signoff/pending``. The powered-down DC operating point at ss_n40C_3v0 and 3.6 V ends with vout
+at 2.26 V, a level set by the simulator's minimum conductance across the junctions on vout, while
+the transient holds it near 1.3 V. This is the high-impedance powered-down output described under
+Power-down and wake-up.

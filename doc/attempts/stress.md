@@ -63,3 +63,16 @@ operating points read 1.82, 1.80 and 1.89 V, so stress_dc is met, and so is stre
 and 125 C. By mode the worst figures are 1.996 V at wake-up, 1.990 V after the ramp in power-down
 and 2.017 V for the loss and return of vddl, all at ss_n40C_3v0. The taps still move by 72 to 77 mV
 from their ratios (row tap_deviation), mostly on the first ramp and after VDDH is removed.
+
+## Later changes to other rows
+
+Two later changes aimed at other items also moved these rows. The tap capacitors were made three
+times larger and three converter edges slowed (record "Attempts at the row tap_deviation", attempt
+3), and the bias start-up's sense source and kick were resized so that every operating point
+converges without ngspice's transient fallback (failure note "Cold operating points reached only
+through the transient fallback"). The sign-off run after both (stress bench at 3.6 V, extracted core, schematic blocks)
+reads 1.941 V at tt_27C_3v3, so the row is met there, 2.003 V at ss_n40C_3v0 (the buffer's hold
+cascode xholdcas, drain to source at 14 us during start-up) and 1.956 V at ff_125C_3v6 (the
+converter's select pair xpsel and xnsel, gate to drain at the power-down edge at 40 us). By mode
+the worst figures are 1.992 V at wake-up, 1.987 V after the ramp in power-down and 1.983 V for the
+loss and return of vddl, all at ss_n40C_3v0. These are the best figures so far.

@@ -63,3 +63,13 @@ receives, so the worst of 30 samples moves by about 0.5 C from one netlist to th
 at the edge of its limit, because the nominal sweep already spends 1.9 C on curvature at 125 C at
 ff_125C_3v6 and each 1 mV of core offset adds about 1.8 C there. The lower current density of
 attempt 3 remains the way to a margin.
+
+## Later runs
+
+The tap capacitors were made three times larger and the bias start-up resized for other rows. The
+sign-off run after both changes (30 samples at each corner, extracted core, schematic blocks) reads
+4.04 C at tt_27C_3v3, 3.96 C at ss_n40C_3v0 and 3.95 C at ff_125C_3v6, in samples 16 and 19 at
+every corner, so 6 of 90 samples are over 3.5 C. The nominal sweeps read 1.43, 1.60 and 1.89 C, as
+before. Whether the worse samples come from new draws or from a larger sensitivity to mismatch in
+the changed blocks was not separated.
+The landing row is met, 1.497 mV at worst (ff_125C_3v6, sample 7).
