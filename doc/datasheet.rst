@@ -148,8 +148,8 @@ powered-down current given in the table (row ``idd_pd``). The running current is
 In power-down vout is not a temperature reading. The buffer's output stage is off, and only a
 follower from vpbias keeps vout from falling more than about one threshold below vpbias, so vout
 is held by that one-way pull-up and by leakage. It sits near 1.0 to 1.6 V after tens of
-microseconds (table below) and drifts towards its DC level, about 0.49 VDDH (``rest_ratio`` in
-Model records), over a long power-down. A load that draws 1 nA from vout moves it by about
+microseconds (table below) and drifts towards its DC level at 27 C, about 0.49 VDDH (``rest_ratio``
+in Model records), over a long power-down. A load that draws 1 nA from vout moves it by about
 0.24 V (model bench, powered-down operating point at tt_27C_3v3), so nothing on your side may rely
 on its level while pd is high.
 
@@ -255,7 +255,8 @@ The macro has no logic of its own. pd and the trim code are pins that your chip 
 logic flow is run on it.
 
 ngspice has no ageing models, so the worst thin-oxide terminal voltage in every mode stands in
-for oxide stress. No lifetime figure is given.
+for oxide stress. No lifetime figure is given. The output noise and the response to supply ripple
+were not simulated, and only the 2 kOhm and 10 pF load was.
 
 The following rows are not met in the sign-off run and are listed in ``signoff/pending``:
 
