@@ -84,6 +84,15 @@ def fit_wake(wake_s, step_v, band_v=WAKE_BAND_MV * 1e-3):
     return wake_s / (0.5 * (low + high))
 
 
+def source_resistance(unloaded, loaded, current):
+    """Output resistance from the level without and with current pushed into the output (negative: drawn)."""
+    resistance = (loaded - unloaded) / current
+    if not resistance > 0:
+        raise BenchError(f"the output moved from {unloaded:.6f} V to {loaded:.6f} V for {current * 1e6:+.4g} uA pushed in, "
+                         "which gives no positive source resistance")
+    return resistance
+
+
 # Comparison
 
 def worst_difference(model, transistors):
@@ -179,7 +188,7 @@ def _powered_down(folder):
                 pd="{vddl}", temp=COMPARE_TEMP, extra="\n* output probe\niprobe 0 vout dc 0\n", ramp=False)
     log = simulate(folder, "down", text, "model")
     rest, probe = value(log, "down_rest"), value(log, "down_probe")
-    return {"rest": rest, "idd": value(log, "down_idd"), "rout": (rest - probe) / (PROBE_DOWN_NA * 1e-9)}, log
+    return {"rest": rest, "idd": value(log, "down_idd"), "rout": source_resistance(rest, probe, -PROBE_DOWN_NA * 1e-9)}, log
 
 
 # Model runs
@@ -248,8 +257,8 @@ def run(folder):
         "trim_mid": MIDSCALE,
         "vddh_nom": VDDH_NOM,
         "line_sens": fit_line(transistors[point(low, MIDSCALE)], transistors[point(high, MIDSCALE)], high - low),
-        "rout": max((nominal["probe"] - middle) / (PROBE_UA * 1e-6), 1e-3),
-        "rout_pd": max(down["rout"], 1.0),
+        "rout": source_resistance(middle, nominal["probe"], PROBE_UA * 1e-6),
+        "rout_pd": down["rout"],
         "rest_ratio": down["rest"] / VDDH_NOM,
         "idd_run": currents[VDDH_NOM][MIDSCALE],
         "idd_run_slope": fit_line(currents[low][MIDSCALE], currents[high][MIDSCALE], high - low),

@@ -100,3 +100,14 @@ def test_needs_signoff_environment(monkeypatch):
 def test_temperature_names_have_no_minus_sign():
     assert model_bench.at_temperature(-40.0) == "vout_tm40"
     assert model_bench.at_temperature(125.0) == "vout_t125"
+
+
+def test_source_resistance_pushed_and_drawn():
+    assert model_bench.source_resistance(1.82732, 1.82736, 2e-6) == pytest.approx(20.0)
+    assert model_bench.source_resistance(1.6287, 1.3877, -1e-9) == pytest.approx(241e6)
+
+
+@pytest.mark.parametrize("unloaded, loaded, current", [(1.82736, 1.82732, 2e-6), (1.8, 1.8, 2e-6), (1.3877, 1.6287, -1e-9)])
+def test_source_resistance_that_is_not_positive_fails(unloaded, loaded, current):
+    with pytest.raises(BenchError):
+        model_bench.source_resistance(unloaded, loaded, current)
