@@ -28,11 +28,10 @@ Output level in the powered-down operating point
 The converter now reaches the powered-down state in the stress bench's operating point at every
 corner, but at ss_n40C_3v0 and 3.6 V vout ends at 2.26 V there (2.28 V at ff_125C_3v6 and at
 tt_27C_3v3, both run at -40 C), while the transient holds it at about 1.3 V, one threshold below
-vpbias. In power-down vout is held
-only by the buffer's NMOS follower from vddh, which can source current and not sink it, and at -40 C
-the devices on vout carry less current than ngspice's gmin of 1e-12 S passes across each junction.
-The operating point is then set by gmin across the junctions of the hold device, whose drain sits at
-2.9 V. With gmin at 1e-15 S the same operating point gives vout at 1.28 V. A device in the buffer
+vpbias. In power-down vout is held only by the buffer's NMOS follower from vddh, which can source
+current and not sink it, and at -40 C the devices on vout carry less current than ngspice's gmin
+of 1e-12 S passes across each junction. The operating point is then set by gmin across the
+junctions of the hold device, whose drain sits at 2.9 V. With gmin at 1e-15 S the same operating point gives vout at 1.28 V. A device in the buffer
 that sinks vout towards vpbias in power-down, such as a PMOS follower with its gate one threshold
 below vpbias behind a protection device and a switch on pdn, would give the node a level of its own
 in DC. The converter and the divider have no port on vout.
