@@ -28,89 +28,89 @@ every corner, and the stress bench runs at 3.6 V. An asterisk marks a figure ove
      - ff, high R, -40 C, 3.6 V
      - ss, low R, 125 C, 3.0 V
    * - startup (20 us)
-     - 14.07
-     - 3.45
-     - 5.76
-     - 6.37
-     - 10.20
+     - 14.90
+     - 4.10
+     - 6.20
+     - 7.37
+     - 10.22
      - 4.30
    * - wake (20 us)
-     - 14.90
-     - 6.49
-     - 7.85
-     - 9.95
-     - 12.22
-     - 6.64
+     - 15.52
+     - 6.83
+     - 8.29
+     - 10.35
+     - 12.34
+     - 7.00
    * - idd (120 uA, judged at tt only)
-     - 70.6
-     - 113.4
-     - 92.2
-     - 92.3
-     - 66.1
-     - 129.5 *
+     - 70.8
+     - 113.8
+     - 92.9
+     - 92.6
+     - 66.7
+     - 129.8 *
    * - idd_pd (5 uA)
-     - 2.23
-     - 2.90
+     - 2.24
+     - 2.91
      - 3.68
-     - 2.25
+     - 2.26
      - 2.79
-     - 2.96
+     - 2.97
    * - line at 27 C (3 mV)
-     - 0.91
-     - 0.85
-     - 0.84
-     - 0.91
-     - 0.94
-     - 0.83
+     - 0.88
+     - 0.88
+     - 0.87
+     - 0.88
+     - 0.93
+     - 0.88
    * - line at -40 and 125 C (3 mV)
-     - 0.98
      - 1.00
-     - 0.99
-     - 0.98
-     - 1.01
+     - 1.03
+     - 1.03
+     - 1.00
+     - 1.07
      - 1.05
    * - core_pm, also at -40 and 125 C (55 deg)
-     - 60.2
-     - 61.7
-     - 60.6
-     - 60.2
-     - 61.0
-     - 60.0
+     - 59.9
+     - 61.6
+     - 60.5
+     - 59.9
+     - 60.9
+     - 59.8
    * - buffer_pm, also at -40 and 125 C (55 deg)
-     - 80.1
-     - 71.0
-     - 72.1
-     - 80.1
      - 80.4
-     - 71.4
+     - 71.3
+     - 72.2
+     - 80.4
+     - 80.4
+     - 71.8
    * - core loop gain at -40 and 125 C (60 dB)
-     - 73.7
+     - 73.8
      - 73.3
      - 97.2
-     - 73.7
-     - 96.6
+     - 73.8
+     - 96.5
      - 71.8
    * - trim_error (3.5 C)
-     - 1.61
+     - 1.60
      - 1.77
      - 1.89
-     - 1.61
      - 1.60
+     - 1.61
      - 1.97
    * - landing (1.5 mV)
      - 0.60
-     - 0.47
-     - 0.21
+     - 0.48
+     - 0.24
      - 0.60
-     - 1.12
+     - 1.10
      - 0.06
    * - stress, 3.6 V (1.95 V)
-     - 2.017 *
-     - 1.965 *
-     - 2.008 *
-     - 1.984 *
-     - 2.060 *
-     - 1.964 *
+     - 2.003 *
+     - 1.912
+     - 2.015 *
+     - 1.943
+     - 1.990 *
+     - 1.954 *
    * - stress_dc, also at -40 and 125 C (1.95 V)
      - 1.81
      - 1.81
@@ -119,19 +119,21 @@ every corner, and the stress bench runs at 3.6 V. An asterisk marks a figure ove
      - 1.89
      - 1.81
    * - tap_deviation (60 mV)
-     - 76.6 *
-     - 79.6 *
-     - 67.4 *
-     - 78.6 *
-     - 74.8 *
-     - 96.0 *
+     - 35.9
+     - 34.9
+     - 34.4
+     - 35.0
+     - 31.8
+     - 45.1
 
 Every row that is met at the locked corners is also met at the crossings. Fast transistors with
-high resistors at -40 C and 3.6 V, where the first cut took 23 us to start and never woke, now
-start in 10.2 us and wake in 12.2 us.
+high resistors at -40 C and 3.6 V, where the first cut took 23 us to start and never woke, start
+in 10.2 us and wake in 12.3 us. The stability bench at slow transistors with low resistors, 125 C
+and 3.0 V reached its four AC operating points only through ngspice's transient fallback
+(fallback_ops 4), the only fallback of the crossings; every other bench and corner printed 0.
 
-The running current at slow transistors with low resistors, 125 C and 3.0 V reads 129.5 uA. The
+The running current at slow transistors with low resistors, 125 C and 3.0 V reads 129.8 uA. The
 specification states the running current at the typical corner and 27 C only, where it is
-90.2 uA, so this is recorded and not listed as open. The stress and tap deviation rows miss at the
-crossings as they do at the locked corners, worst 2.060 V (fast, high resistors, -40 C) and
-96.0 mV (slow, low resistors, 125 C), and stand in ``signoff/pending``.
+90.6 uA, so this is recorded and not listed as open. The stress rows miss at the crossings as they
+do at the locked corners, worst 2.015 V (fast, -40 C, 3.6 V), and stand in ``signoff/pending``.
+The tap deviation is met at every crossing, 45.1 mV at worst (slow, low resistors, 125 C).
