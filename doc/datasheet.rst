@@ -272,5 +272,5 @@ either (rows ``trim_error_mc_stretch`` and ``wake_stretch``). Two further items 
 lies outside the sign-off corners, the stability bench reaches its operating points only through
 ngspice's transient fallback (see Crossings). The powered-down DC operating point at ss_n40C_3v0
 and 3.6 V ends with vout at 2.26 V, a level set by the simulator's minimum conductance across the
-junctions on vout, while the transient holds it near 1.3 V. This is the high-impedance powered-down output described under
-Power-down and wake-up.
+junctions on vout, while the transient holds it near 1.3 V. This is the high-impedance
+powered-down output described under Power-down and wake-up.
