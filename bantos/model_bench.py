@@ -9,7 +9,7 @@ from pathlib import Path
 from . import oplog
 from .sensor_run import BenchError, deck, environment, reading, set_code, settled, simulate, value, vddl
 
-MODEL = Path("model") / "bantos.va"
+MODEL = Path(__file__).resolve().parent.parent / "model" / "bantos.va"
 VDDH_NOM = 3.3
 SUPPLIES = (3.0, 3.3, 3.6)
 CODES = (0, 32, 64, 96, 127)
@@ -193,9 +193,10 @@ def _powered_down(folder):
 
 # Model runs
 
-def _compile(folder):
+def compile_model(folder):
+    """The model compiled by OpenVAF into folder."""
     osdi = folder / "bantos.osdi"
-    done = subprocess.run(["openvaf", str(Path.cwd() / MODEL), "-o", str(osdi)], capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["openvaf", str(MODEL), "-o", str(osdi)], capture_output=True, text=True, timeout=600)
     (folder / "openvaf.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not osdi.is_file():
         raise BenchError(f"openvaf could not compile {MODEL}; see {folder / 'openvaf.log'}")
@@ -206,22 +207,24 @@ def model_card(parameters):
     return ".model sensor bantos " + " ".join(f"{name}={parameters[name]:.9g}" for name in sorted(parameters))
 
 
-def _model_points(folder, osdi, parameters):
-    """The model's vout at 27 C for each supply and code."""
-    level = vddl()
+def model_deck(title, parameters, osdi, control, level):
+    """A deck of the model at nominal VDDH with vddl at level, its pins low and the ADC load, around the control lines."""
     sources = "\n".join(f"vt{bit} trim{bit} 0 0" for bit in range(6, -1, -1))
-    control = []
-    for vddh in SUPPLIES:
-        control.append(f"alter vvddh dc = {vddh:g}")
-        for code in CODES:
-            control += [f"alter vt{bit} dc = {((code >> bit) & 1) * level:g}" for bit in range(7)]
-            control += ["op", f"let {point(vddh, code)} = v(vout)", f"print {point(vddh, code)}"]
-    text = (f"* model bench: Verilog-A model\n{model_card(parameters)}\n"
+    return (f"* {title}\n{model_card(parameters)}\n"
             f"vvddh vddh 0 {VDDH_NOM:g}\nvvddl vddl 0 {level:g}\nvpd pd 0 0\n{sources}\n"
             "n1 vddh vddl 0 pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 vout sensor\n"
             "rload vout vout_load 2k\ncload vout_load 0 10p\n"
-            f"\n.control\nset num_threads=1\npre_osdi {osdi}\noption temp={COMPARE_TEMP:g}\n" + "\n".join(control) + "\n.endc\n.end\n")
-    log = simulate(folder, "model", text, "model")
+            f"\n.control\nset num_threads=1\npre_osdi {osdi}\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def _model_points(folder, osdi, parameters):
+    """The model's vout at 27 C for each supply and code."""
+    control = [f"option temp={COMPARE_TEMP:g}"]
+    for vddh in SUPPLIES:
+        control.append(f"alter vvddh dc = {vddh:g}")
+        for code in CODES:
+            control += set_code(code) + ["op", f"let {point(vddh, code)} = v(vout)", f"print {point(vddh, code)}"]
+    log = simulate(folder, "model", model_deck("model bench: Verilog-A model", parameters, osdi, control, vddl()), "model")
     return {point(vddh, code): value(log, point(vddh, code)) for vddh in SUPPLIES for code in CODES}
 
 
@@ -270,7 +273,7 @@ def run(folder):
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
 
     # Compile, run and compare at 27 C
-    model = _model_points(folder, _compile(folder), parameters)
+    model = _model_points(folder, compile_model(folder), parameters)
     for vddh in SUPPLIES:
         for code in CODES:
             name = point(vddh, code)

@@ -3,18 +3,17 @@
 import argparse
 import json
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 from . import trim
-from .model_bench import model_card
+from .model_bench import compile_model, model_deck
+from .sensor_run import BenchError, set_code, simulate
 
-MODEL = Path(__file__).resolve().parent.parent / "model" / "bantos.va"
 TEMPERATURES = range(-40, 126)
 CODES = range(128)
-VDDH = 3.3
+VDDL = 1.8
 CORNER_ORDER = ["tt_27C_3v3", "ss_n40C_3v0", "ff_125C_3v6"]
 
 
@@ -43,15 +42,10 @@ def corner_parameters(run):
 
 def transfer_deck(osdi, parameters, output):
     """A deck that sweeps the model over temperature at every code and writes one file per code."""
-    control = []
+    control = ["set wr_singlescale"]
     for code in CODES:
-        control += [f"alter vt{bit} dc = {1.8 * ((code >> bit) & 1):g}" for bit in range(7)]
-        control += [f"dc temp {TEMPERATURES[0]} {TEMPERATURES[-1]} 1", f"wrdata {output}/code_{code} v(vout)"]
-    sources = "\n".join(f"vt{bit} trim{bit} 0 0" for bit in range(6, -1, -1))
-    return (f"* model records: transfer at every code\n{model_card(parameters)}\n"
-            f"vvddh vddh 0 {VDDH:g}\nvvddl vddl 0 1.8\nvpd pd 0 0\n{sources}\n"
-            "n1 vddh vddl 0 pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 vout sensor\n"
-            f".control\nset num_threads=1\nset wr_singlescale\npre_osdi {osdi}\n" + "\n".join(control) + "\n.endc\n.end\n")
+        control += set_code(code, VDDL) + [f"dc temp {TEMPERATURES[0]} {TEMPERATURES[-1]} 1", f"wrdata {output}/code_{code} v(vout)"]
+    return model_deck("model records: transfer at every code", parameters, osdi, control, VDDL)
 
 
 def read_sweep(path):
@@ -77,13 +71,7 @@ def transfer(folder, osdi, parameters):
     """{code: [(temp, vout)]} of the model with these parameters."""
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "transfer.sp"
-    deck.write_text(transfer_deck(osdi, parameters, folder))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / "transfer.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise RecordError(f"ngspice failed on the model; see {folder / 'transfer.log'}")
+    simulate(folder, "transfer", transfer_deck(osdi, parameters, folder), "model records")
     return {code: read_sweep(folder / f"code_{code}") for code in CODES}
 
 
@@ -93,7 +81,7 @@ def trimmed_error(curves):
     if 27.0 not in middle:
         raise RecordError("the transfer at code 64 has no point at 27 C")
     code = trim.code_for(middle[27.0], 27.0)
-    return code, [(temp, (vout - trim.ideal(temp)) / trim.SLOPE) for temp, vout in curves[code]]
+    return code, trim.errors_c(curves[code])
 
 
 def worst(errors):
@@ -102,16 +90,6 @@ def worst(errors):
         raise RecordError("no errors to judge")
     temp, error = max(errors, key=lambda pair: abs(pair[1]))
     return abs(error), temp
-
-
-def compile_model(folder):
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = folder / "bantos.osdi"
-    done = subprocess.run(["openvaf", str(MODEL), "-o", str(osdi)], capture_output=True, text=True, timeout=600)
-    if done.returncode != 0 or not osdi.is_file():
-        raise RecordError(f"openvaf could not compile {MODEL}: {done.stdout}{done.stderr}")
-    return osdi
 
 
 def simple_table(header, rows):
@@ -132,10 +110,10 @@ def transfer_table(results):
     return simple_table(["Corner", "Code", "-40 C", "27 C", "125 C", "Mean slope"], rows)
 
 
-def error_table(results):
+def error_table(trims):
+    """Worst error of each corner from {corner: (code, [(temp, error_c)])}."""
     rows = []
-    for corner, curves in results.items():
-        code, errors = trimmed_error(curves)
+    for corner, (code, errors) in trims.items():
         size, temp = worst(errors)
         rows.append([corner, code, f"{size:.3f} C", f"{temp:g} C"])
     return simple_table(["Corner", "Trim code", "Worst error after trim", "At"], rows)
@@ -177,8 +155,7 @@ def plot(results, target, kind):
         axes.set_ylabel("vout (V)")
         axes.set_title(f"Model, {corner} parameters, VDDH 3.3 V, every 16th code and 127", fontsize=9)
     else:
-        for corner, curves in results.items():
-            code, errors = trimmed_error(curves)
+        for corner, (code, errors) in results.items():
             axes.plot([temp for temp, _ in errors], [error for _, error in errors], label=f"{corner}, code {code}")
         for limit in (-3.5, 3.5):
             axes.axhline(limit, color="red", linestyle="--", linewidth=0.8)
@@ -221,18 +198,24 @@ def main(argv=None):
             record(Path(args.doc), args.kind, command, body)
             print(f"model records: wrote the parameters record in {args.doc}")
             return 0
-        osdi = compile_model(Path(args.out))
+        out = Path(args.out).resolve()
+        out.mkdir(parents=True, exist_ok=True)
+        osdi = compile_model(out)
         results = {}
         for corner, values in parameters.items():
             print(f"model records: {corner}, {len(CODES)} codes from {TEMPERATURES[0]} to {TEMPERATURES[-1]} C", flush=True)
-            results[corner] = transfer(Path(args.out) / corner, osdi, values)
-        body = transfer_table(results) if args.kind == "transfer" else error_table(results)
+            results[corner] = transfer(out / corner, osdi, values)
+        if args.kind == "transfer":
+            body = transfer_table(results)
+        else:
+            results = {corner: trimmed_error(curves) for corner, curves in results.items()}
+            body = error_table(results)
         print(body)
         picture = Path("doc") / f"model_{args.kind}.png"
         plot(results, picture, args.kind)
         record(Path(args.doc), args.kind, command, body)
         print(f"model records: wrote {picture} and the {args.kind} record in {args.doc}")
-    except (RecordError, trim.TrimError, OSError, subprocess.TimeoutExpired) as error:
+    except (RecordError, BenchError, trim.TrimError, OSError, subprocess.TimeoutExpired) as error:
         print(f"Error: model records: {error}", file=sys.stderr)
         return 1
     return 0

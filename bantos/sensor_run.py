@@ -52,9 +52,10 @@ def trim_sources(code):
                      for bit in range(6, -1, -1))
 
 
-def set_code(code):
-    """Control lines that move the trim pins to code."""
-    return [f"alter vt{bit} dc = {((code >> bit) & 1) * vddl():g}" for bit in range(7)]
+def set_code(code, level=None):
+    """Control lines that move the trim pins to code, high at level or else at the corner's vddl."""
+    level = vddl() if level is None else level
+    return [f"alter vt{bit} dc = {((code >> bit) & 1) * level:g}" for bit in range(7)]
 
 
 def deck(title, code, control, vddh="{vdd}", pd="0", temp=27.0, extra="", ramp=True):

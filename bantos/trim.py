@@ -21,6 +21,11 @@ def ideal(temp_c):
     return SLOPE * (temp_c + KELVIN)
 
 
+def errors_c(readings):
+    """[(temp, error in C)] of [(temp, vout)] readings against the ideal line."""
+    return [(temp, (vout - ideal(temp)) / SLOPE) for temp, vout in readings]
+
+
 def _number(value, what):
     if isinstance(value, str):
         try:

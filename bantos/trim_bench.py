@@ -55,7 +55,7 @@ def run(folder):
     print(f"landing_mv = {landing:.4f}")
 
     # Error against the ideal line
-    errors = [(temp, (vout - trim.ideal(temp)) / trim.SLOPE) for temp, vout in sweep_readings(log)]
+    errors = trim.errors_c(sweep_readings(log))
     for temp, error in errors:
         print(f"trim: {temp:6.1f} C  error {error:+.3f} C")
     worst = max(errors, key=lambda pair: abs(pair[1]))

@@ -358,17 +358,12 @@ def plot_transfer(axes, run, sweeps):
     axes.set_ylabel("vout (V)")
 
 
-def trim_errors(sweep):
-    """[(temp, error in C)] of a trimmed sweep against the ideal line."""
-    return [(temp, (vout - trim.ideal(temp)) / trim.SLOPE) for temp, vout in sweep]
-
-
 def plot_error(axes, run, sweeps, limit):
     for name, sweep in sweeps.items():
         if "_sample_" in name:
-            axes.plot(*zip(*trim_errors(sweep)), color="0.75", linewidth=0.6)
+            axes.plot(*zip(*trim.errors_c(sweep)), color="0.75", linewidth=0.6)
     for corner in run.corners:
-        axes.plot(*zip(*trim_errors(sweeps[f"{corner}_temp_{trim_bench.TRIM_TEMP:g}"])), marker=".", label=corner)
+        axes.plot(*zip(*trim.errors_c(sweeps[f"{corner}_temp_{trim_bench.TRIM_TEMP:g}"])), marker=".", label=corner)
     for level in (limit, -limit):
         axes.axhline(level, color="red", linestyle="--", linewidth=1)
     axes.plot([], [], color="0.75", label="mismatch samples")

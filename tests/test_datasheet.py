@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from bantos import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
 SIGNOFF = ["--signoff", str(CASES / "signoff")]
@@ -72,7 +74,7 @@ def test_trim_error_of_a_sweep():
     run = datasheet.read_run(CASES / "run", CASES / "signoff")
     sweeps = datasheet.read_trim_runs(run)
     assert len(sweeps) == 5
-    errors = dict(datasheet.trim_errors(sweeps["tt_27C_3v3_temp_27"]))
+    errors = dict(trim.errors_c(sweeps["tt_27C_3v3_temp_27"]))
     assert errors[125.0] == pytest.approx(0.98, abs=1e-3)
     assert errors[-40.0] == pytest.approx(-0.67, abs=1e-3)
 

@@ -81,3 +81,8 @@ def test_command_line():
     done = subprocess.run([sys.executable, "-m", "bantos.trim", "--vout", "1.79x", "--temp", "27"],
                           capture_output=True, text=True, cwd=root)
     assert done.returncode != 0 and done.stdout == ""
+
+
+def test_errors_against_the_ideal_line_keep_their_sign():
+    readings = [(-40.0, trim.ideal(-40.0) - 0.003), (125.0, trim.ideal(125.0) + 0.006)]
+    assert trim.errors_c(readings) == [(-40.0, pytest.approx(-0.5)), (125.0, pytest.approx(1.0))]
