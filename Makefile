@@ -48,7 +48,7 @@ datasheet: $(PYTHON)
 
 # Every testbench at the crossings of the ranges, eight at a time, outside CI; logs in build/crossings
 CROSSINGS := ss_n40C_3v0 ff_125C_3v0 ff_n40C_3v6 ss_125C_3v0 ff_reshigh_n40C_3v6 ss_reslow_125C_3v0
-CROSSING_BENCHES := power supply stability trim stress
+CROSSING_BENCHES := power supply stability trim stress vddl_loss
 crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \

@@ -114,8 +114,8 @@ def _trim_chain(folder):
     for code in (0, MIDSCALE, 127):
         control += set_code(code) + ["op", f"let chain_c{code} = {TRIM_VOLTS:g}/(-i(vchain))", f"print chain_c{code}"]
     text = (f"* model bench: trim chain\n.include \"{header}\"\n.include \"{cells}\"\n\n"
-            f"vvddl vddl 0 {{vddl}}\nvchain vptat 0 {TRIM_VOLTS:g}\n{sources}\n"
-            "xtrim vddl 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vptat bantos_trim\n"
+            f"vvnbias vnbias 0 {{vdd/2}}\nvchain vptat 0 {TRIM_VOLTS:g}\n{sources}\n"
+            "xtrim vnbias 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vptat bantos_trim\n"
             f"\n.control\nset num_threads=1\noption temp={COMPARE_TEMP:g}\n" + "\n".join(control) + "\n.endc\n.end\n")
     log = simulate(folder, "trim_chain", text, "model")
     return {code: value(log, f"chain_c{code}") for code in (0, MIDSCALE, 127)}, log

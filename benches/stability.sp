@@ -27,7 +27,7 @@ xpd vddh vddl 0 vnbias vpbias pd pdn pdn_b pdp pdp_b boost bantos_pd_shift
 xbias vddh 0 vnbias vpbias vpcas pdn pdn_b pdp pdp_b vbp vbn bantos_bias
 xamp vddh 0 vnbias vpbias vpcas pdn pdn_b pdp pdp_b vbp vbn vb va vg_amp bantos_core_amp
 xptat vddh 0 vnbias vpbias vpcas vpcas2 pdn pdn_b pdp pdp_b vg va vb vptat bantos_ptat
-xtrim vddl 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vptat bantos_trim
+xtrim vnbias 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vptat bantos_trim
 xbuffer vddh 0 vnbias vpbias vpcas pdn pdn_b pdp pdp_b vbp vbn vptat inm fb vout bantos_buffer
 
 * wire loads as in cell bantos

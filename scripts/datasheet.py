@@ -21,7 +21,11 @@ from results_table import netlists  # noqa: E402
 TABLE = "datasheet_characteristics.rst"
 STRESS_TABLE = "datasheet_stress.rst"
 WAKE_TABLE = "datasheet_wake.rst"
-STRESS_MODES = ["wake", "ramp_pd", "vddl_absent", "dc"]
+# Stress figure of each mode; vddl_loss comes from its own bench at 3.0 and 3.3 V, the others at 3.6 V
+STRESS_FIGURES = {"wake": "stress.worst_v_wake", "ramp_pd": "stress.worst_v_ramp_pd",
+                  "vddl_absent": "stress.worst_v_vddl_absent", "vddl_loss": "vddl_loss.worst_v_loss",
+                  "dc": "stress.worst_v_dc"}
+STRESS_MODES = list(STRESS_FIGURES)
 WAKE_FILE = "wake.txt"
 WAKE_RELEASE_US = 70        # the power bench releases pd at 70 us
 MODEL_BENCH = "model"       # its rows compare the Verilog-A model with the transistors
@@ -230,20 +234,20 @@ def read_wake(run):
 
 
 def stress_by_mode(run):
-    """{mode: {corner: worst volts}} at each corner's own temperature, and the limit."""
+    """{mode: {corner: worst volts}} at each corner's own temperature, the highest over its supplies, and the limit."""
     table, limits = {}, set()
-    for mode in STRESS_MODES:
+    for mode, figure in STRESS_FIGURES.items():
         table[mode] = {}
         for row in run.rows:
-            if row.figure != f"stress.worst_v_{mode}":
+            if row.figure != figure:
                 continue
             for value, place in row.values:
                 if place.sample is None and "temp" not in dict(place.conditions):
-                    table[mode][place.corner] = value
+                    table[mode][place.corner] = max(value, table[mode].get(place.corner, value))
                     limits.add(row.high)
         missing = [corner for corner in run.corners if corner not in table[mode]]
         if missing:
-            raise DatasheetError(f"the run holds no stress.worst_v_{mode} at {', '.join(missing)}")
+            raise DatasheetError(f"the run holds no {figure} at {', '.join(missing)}")
     if len(limits) != 1:
         raise DatasheetError(f"the stress rows by mode have the limits {sorted(limits, key=str)} instead of one")
     return table, limits.pop()
@@ -343,7 +347,9 @@ def stress_table(run, table, limit):
     corners = [corner for corner in run.corners if all(corner in table[mode] for mode in STRESS_MODES)]
     rows = [[mode, *(f"{table[mode][corner]:.4g}" + " (over)" * (table[mode][corner] > limit) for corner in corners)]
             for mode in STRESS_MODES]
-    return included_table(run, ["Mode (V)", *corners], rows, f"Limit {limit:g} V in every mode, from the stress bench at 3.6 V.")
+    return included_table(run, ["Mode (V)", *corners], rows,
+                          f"Limit {limit:g} V in every mode. Stress bench at 3.6 V, and for vddl_loss the vddl-loss bench, "
+                          "the higher of 3.0 and 3.3 V.")
 
 
 # Plots

@@ -87,6 +87,12 @@ def test_stress_by_mode_takes_each_corner_at_its_own_temperature():
     assert table["vddl_absent"]["ss_n40C_3v0"] == 2.01
 
 
+def test_stress_by_mode_takes_the_higher_supply_of_the_vddl_loss_bench():
+    run = datasheet.read_run(CASES / "run", CASES / "signoff")
+    table, _ = datasheet.stress_by_mode(run)
+    assert table["vddl_loss"] == {"tt_27C_3v3": 1.82, "ss_n40C_3v0": 1.76, "ff_125C_3v6": 1.97}
+
+
 # Worst of unequal values, in both orders
 
 @pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
@@ -184,5 +190,7 @@ def test_stress_table_marks_each_mode_over_its_limit():
     lines = datasheet.stress_table(run, table, limit).splitlines()
     absent = lines.index("   * - vddl_absent")
     assert lines[absent + 1:absent + 4] == ["     - 1.93", "     - 2.01 (over)", "     - 1.92"]
+    loss = lines.index("   * - vddl_loss")
+    assert lines[loss + 1:loss + 4] == ["     - 1.82", "     - 1.76", "     - 1.97 (over)"]
     dc = lines.index("   * - dc")
     assert lines[dc + 1:dc + 4] == ["     - 1.81", "     - 1.8", "     - 1.89"]

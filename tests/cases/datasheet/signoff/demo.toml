@@ -23,6 +23,13 @@ unit = "V"
 at = {vdd = 3.6}
 
 [[spec]]
+name = "stress_vddl_loss"
+figure = "vddl_loss.worst_v_loss"
+max = 1.95
+unit = "V"
+at = {vdd = [3.0, 3.3]}
+
+[[spec]]
 name = "stress_dc"
 figure = "stress.worst_v_dc"
 max = 1.95
