@@ -1,7 +1,8 @@
 """ngspice raw file reader."""
 
 import math
-import struct
+import sys
+from array import array
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -75,7 +76,11 @@ def read(path):
             size = count * points * width
             if position + size > len(data):
                 raise RawError(f"plot '{plot.name}' is cut short")
-            numbers = struct.unpack_from(f"<{count * points * width // 8}d", data, position)
+            # Keep real columns as arrays of doubles, because a fine-step transient holds millions of values
+            numbers = array("d")
+            numbers.frombytes(memoryview(data)[position:position + size])
+            if sys.byteorder != "little":
+                numbers.byteswap()
             position += size
             step = width // 8
             for index, name in enumerate(variables):
@@ -84,11 +89,12 @@ def read(path):
                     imaginary = numbers[index * step + 1::count * step]
                     plot.vectors[name] = [complex(real, imag) for real, imag in zip(column, imaginary)]
                 else:
-                    plot.vectors[name] = list(column)
+                    plot.vectors[name] = column
+            del numbers
         else:
             position = _ascii_values(data, position, plot, count, points, complex_values)
         for name, values in plot.vectors.items():
-            if not all(math.isfinite(abs(value)) for value in values):
+            if not all(map(math.isfinite, map(abs, values))):
                 raise RawError(f"plot '{plot.name}' holds a value of {name} that is not finite")
         plots.append(plot)
     if not plots:

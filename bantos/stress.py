@@ -88,7 +88,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         devices = netlist.devices(args.netlist)
-        plots = [plot for path in args.raw for plot in raw.read(path)]
+        plots = []
+        for path in args.raw:
+            for plot in raw.read(path):
+                plot.name = f"{plot.name} in {Path(path).name}"
+                plots.append(plot)
         print(f"stress: {len(devices)} thin-oxide devices, {len(plots)} plots", flush=True)
         table = worst(devices, plots)
         phases = [(name, worst(devices, plots, window)) for name, window in args.phase]

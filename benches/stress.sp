@@ -36,7 +36,11 @@ set num_threads=1
 save all @m.xdut.xdivider.xvnup0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdivider.xvndown0.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xdivider.xvpup0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdivider.xvpdown0.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xdivider.xcasup0.msky130_fd_pr__nfet_01v8[id]
-tran 20n 300u 0 50n
+
+* Bound the truncation error tightly, because the converter's edges and the wake of the core
+* amplifier's tail last a few ns to tens of ns, and a loose bound steps over them.
+option trtol=1
+tran 20n 300u 0 10n
 write stress_tran.raw
 
 * taps against their ratios in each phase, the largest of the three
@@ -52,16 +56,7 @@ meas tran peak_vddl_absent max dev_taps from=200u to=300u
 meas tran peak_vnbias max dev_vnbias
 meas tran peak_vpbias max dev_vpbias
 meas tran peak_vpcas max dev_vpcas
-let tap_dev_run_mv = peak_run*1e3
-let tap_dev_wake_mv = peak_wake*1e3
-let tap_dev_ramp_pd_mv = peak_ramp_pd*1e3
-let tap_dev_vddl_absent_mv = peak_vddl_absent*1e3
-let tap_dev_vnbias_mv = peak_vnbias*1e3
-let tap_dev_vpbias_mv = peak_vpbias*1e3
-let tap_dev_vpcas_mv = peak_vpcas*1e3
-let tap_dev_mv = vecmax(dev_taps)*1e3
-print tap_dev_run_mv tap_dev_wake_mv tap_dev_ramp_pd_mv tap_dev_vddl_absent_mv tap_dev_mv
-print tap_dev_vnbias_mv tap_dev_vpbias_mv tap_dev_vpcas_mv
+let peak_all = vecmax(dev_taps)
 
 * peak follower current, the largest of any follower half
 * Each half is a row of equal unit devices, so one unit's current is scaled by the row's count in
@@ -74,8 +69,7 @@ let follower_casup = abs(@m.xdut.xdivider.xcasup0.msky130_fd_pr__nfet_01v8[id])*
 let peak_vn = (vecmax(follower_vnup) + vecmax(follower_vndown) + abs(vecmax(follower_vnup) - vecmax(follower_vndown)))/2
 let peak_vp = (vecmax(follower_vpup) + vecmax(follower_vpdown) + abs(vecmax(follower_vpup) - vecmax(follower_vpdown)))/2
 let peak_half = (peak_vn + peak_vp + abs(peak_vn - peak_vp))/2
-let follower_peak_ua = (peak_half + vecmax(follower_casup) + abs(peak_half - vecmax(follower_casup)))/2*1e6
-print follower_peak_ua
+let peak_follower = (peak_half + vecmax(follower_casup) + abs(peak_half - vecmax(follower_casup)))/2
 
 * operating points at full VDDH, running and powered down
 * Hold VDDH and pd at their DC levels from time zero too, because a transient fallback of op starts
@@ -84,6 +78,7 @@ let last = length(time) - 1
 let supply_level = v(vddh)[last]
 let low_level = v(vddl)[last]
 set pd_level = $&low_level
+set supply = $&supply_level
 alter @vvddh[pwl] = [ 0 $&supply_level 1 $&supply_level ]
 alter @vpd[pwl] = [ 0 0 1 0 ]
 op
@@ -92,5 +87,49 @@ alter vpd dc = $pd_level
 alter @vpd[pwl] = [ 0 $pd_level 1 $pd_level ]
 op
 write stress_op_down.raw
+
+* first power-up in power-down, VDDH from 0 V at 140 us with pd high, woken at 170 us
+* The nodes of the first run keep charge through VDDH's short absences, so this run starts from
+* a sensor that has never been powered. Its points before 110 us, all at 0 V, are not kept.
+alter @vvddh[pwl] = [ 0 0 140u 0 150u $supply ]
+alter @vvddl[pwl] = [ 0 $pd_level 1 $pd_level ]
+alter @vpd[pwl] = [ 0 $pd_level 170u $pd_level 170.001u 0 ]
+tran 20n 200u 110u 10n
+write stress_cold.raw
+
+* taps and followers through the cold run
+let dev_vnbias = abs(v(xdut.vnbias) - 0.5*v(vddh))
+let dev_vpbias = abs(v(xdut.vpbias) - 0.5*v(vddh))
+let dev_vpcas = abs(v(xdut.vpcas) - 0.33*v(vddh))
+let dev_half = (dev_vnbias + dev_vpbias + abs(dev_vnbias - dev_vpbias))/2
+let dev_taps = (dev_half + dev_vpcas + abs(dev_half - dev_vpcas))/2
+let peak_cold = vecmax(dev_taps)
+let follower_vnup = abs(@m.xdut.xdivider.xvnup0.msky130_fd_pr__nfet_01v8[id])*6
+let follower_vndown = abs(@m.xdut.xdivider.xvndown0.msky130_fd_pr__pfet_01v8[id])*3
+let follower_vpup = abs(@m.xdut.xdivider.xvpup0.msky130_fd_pr__nfet_01v8[id])*3
+let follower_vpdown = abs(@m.xdut.xdivider.xvpdown0.msky130_fd_pr__pfet_01v8[id])*3
+let follower_casup = abs(@m.xdut.xdivider.xcasup0.msky130_fd_pr__nfet_01v8[id])*3
+let peak_vn = (vecmax(follower_vnup) + vecmax(follower_vndown) + abs(vecmax(follower_vnup) - vecmax(follower_vndown)))/2
+let peak_vp = (vecmax(follower_vpup) + vecmax(follower_vpdown) + abs(vecmax(follower_vpup) - vecmax(follower_vpdown)))/2
+let peak_half = (peak_vn + peak_vp + abs(peak_vn - peak_vp))/2
+let peak_follower_cold = (peak_half + vecmax(follower_casup) + abs(peak_half - vecmax(follower_casup)))/2
+
+* tap figures of both runs, the cold power-up counted with the ramp in power-down
+let first = tran1.peak_ramp_pd
+let tap_dev_run_mv = tran1.peak_run*1e3
+let tap_dev_wake_mv = tran1.peak_wake*1e3
+let tap_dev_ramp_pd_mv = (first + peak_cold + abs(first - peak_cold))/2*1e3
+let tap_dev_vddl_absent_mv = tran1.peak_vddl_absent*1e3
+let tap_dev_cold_mv = peak_cold*1e3
+let first = tran1.peak_all
+let tap_dev_mv = (first + peak_cold + abs(first - peak_cold))/2*1e3
+let tap_dev_vnbias_mv = tran1.peak_vnbias*1e3
+let tap_dev_vpbias_mv = tran1.peak_vpbias*1e3
+let tap_dev_vpcas_mv = tran1.peak_vpcas*1e3
+print tap_dev_run_mv tap_dev_wake_mv tap_dev_ramp_pd_mv tap_dev_vddl_absent_mv tap_dev_cold_mv tap_dev_mv
+print tap_dev_vnbias_mv tap_dev_vpbias_mv tap_dev_vpcas_mv
+let first = tran1.peak_follower
+let follower_peak_ua = (first + peak_follower_cold + abs(first - peak_follower_cold))/2*1e6
+print follower_peak_ua
 .endc
 .end

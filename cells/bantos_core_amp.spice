@@ -9,6 +9,11 @@ Xtailp t2 vpcas t1 t1 sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 
 * The second protection device follows inm, so t2 stays a threshold above the inputs
 * while cs is held low in power-down or during the ramp.
 Xtailq cs inm t2 t2 sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Hold t2 about a threshold below vpcas while the tail is off, so that t1 stays within 1.95 V
+* of it when the tail lifts t1 at wake-up. Running, t2 sits above vpcas and the diode is off.
+* Its body is on vpcas, not on t2, because a body on t2 would be forward-biased into vpcas
+* while running.
+Xtailh vpcas vpcas t2 vpcas sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
 * Each device is about 1000 um2 in its own n-well on cs, for offset.

@@ -61,6 +61,7 @@ set nmos_iso {
     {protr   n 10 1  mr   vnbias pr   pr
      tiepr   n 0.42 2 vnbias pdn pr   pr}
     {csprot  n 1  1  cs   vnbias csb  csb}
+    {tailh   n 1  1  t2   vpcas  vpcas vpcas}
     {tiet1   n 0.42 2 t1  pdp    vpbias vpbias
      tiexl   n 0.42 2 xl  pdp    vpbias vpbias
      tiexv   n 0.42 2 xv  pdp    vpbias vpbias}
