@@ -38,8 +38,7 @@ The subcircuit is ``bantos vddh vddl vss pd trim6 trim5 trim4 trim3 trim2 trim1 
    * - vddl
      - supply
      - 1.71 to 1.89 V
-     - Logic rail for the pd input and the trim switch drivers. The sensor powers down while vddl
-       is absent.
+     - Logic rail of the pd and trim inputs. The sensor powers down while vddl is absent.
    * - vss
      - ground
      - 0 V
@@ -84,6 +83,11 @@ Operating conditions
      - 27
      - 125
      - C
+   * - VDDH rise time from 0 V
+     -
+     - 10
+     -
+     - us
    * - Load on vout (resistance, then capacitance to vss)
      -
      - 2 kOhm, 10 pF
@@ -122,21 +126,22 @@ Trim procedure
 The gain is set once at production test. You must follow these steps:
 
 1. Power the sensor up with trim code 64 at a known die temperature, and let it settle.
-2. Read vout.
+2. Read vout as a DC level, averaged over many ADC samples.
 3. Run ``python3 -m bantos.trim --vout VOUT --temp TEMP`` with the reading in volts and the
    temperature in C.
 4. Program the printed code on trim6 .. trim0 and keep it static while the sensor runs.
 
 The trim law is linear, vout(code) = vout(64) × (1 + (code − 64) × s), with the step s = 0.0012446
 set by the trim chain. The command computes code = 64 + round((ideal / vout − 1) / s), where ideal
-is 6.0 mV/K × (TEMP + 273.15 K), and prints the code alone on one line with exit status 0. It
-refuses a reading that is missing or not a number, a temperature outside -60 to 160 C, a reading
-more than 10 % from the ideal line (the core has not started) and a result outside 0 to 127. In
-each of these cases it prints a line beginning with ``Error: trim:`` on standard error, prints no
-code and exits with status 2.
+is 6.0 mV/K × (TEMP + 273.15 K), and prints the code alone on one line with exit status 0. A
+missing ``--vout`` or ``--temp`` is refused by the argument parser with its usage message and
+status 2. The command also refuses a reading that is not a number, a temperature outside -60 to
+160 C, a reading more than 10 % from the ideal line (the core has not started) and a result
+outside 0 to 127. In each of these cases it prints a line beginning with ``Error: trim:`` on
+standard error, prints no code and exits with status 2.
 
-For example, the trim bench at tt_27C_3v3 in the sign-off run read 1.827324 V at code 64 and 27 C.
-The command gives code 52 for that reading, and the trimmed output read 1.800040 V.
+For example, the trim bench at tt_27C_3v3 in the sign-off run read 1.827453 V at code 64 and 27 C.
+The command gives code 52 for that reading, and the trimmed output read 1.800179 V.
 
 Power-down and wake-up
 ----------------------
@@ -149,9 +154,10 @@ In power-down vout is not a temperature reading. The buffer's output stage is of
 follower from vpbias keeps vout from falling more than about one threshold below vpbias, so vout
 is held by that one-way pull-up and by leakage. It sits near 1.0 to 1.6 V after tens of
 microseconds (table below) and drifts towards its DC level at 27 C, about 0.49 VDDH (``rest_ratio``
-in Model records), over a long power-down. A load that draws 1 nA from vout moves it by about
-0.24 V (model bench, powered-down operating point at tt_27C_3v3), so nothing on your side may rely
-on its level while pd is high.
+in Model records), over a long power-down. Its level after a long power-down depends on
+temperature and can approach VDDH, so your ADC input must withstand VDDH. A load that draws 1 nA
+from vout moves it by about 0.24 V (model bench, powered-down operating point at tt_27C_3v3), so
+nothing on your side may rely on its level while pd is high.
 
 After pd falls, vout first dips and then settles, as the figure shows. You must discard ADC
 readings until the wake-up time of row ``wake`` has passed, and the same holds for the start-up
@@ -171,18 +177,24 @@ Thin-oxide stress
 The stress bench runs at VDDH = 3.6 V at each corner's process and temperature and follows every
 thin-oxide device on all six terminal pairs through four modes: power-down at 40 us and wake-up at
 70 us (wake), VDDH off and ramped again with pd high (ramp_pd), vddl lost and VDDH ramped before
-vddl returns (vddl_absent), and the DC operating points running and powered down (dc). The table
-gives the worst terminal voltage of each mode from the sign-off run, against the 1.95 V limit, and
-marks each figure over it. The per-device table of each run is written to ``stress_devices.csv``
-in its run folder.
+vddl returns (vddl_absent), and the DC operating points running and powered down (dc). A second
+transient starts from a sensor that has never been powered, ramps VDDH with pd high and wakes it,
+and counts with ramp_pd. A second bench loses vddl while the sensor runs at 3.0 and 3.3 V
+(vddl_loss). Both benches bound ngspice's truncation error tightly (trtol 1) and take steps of at
+most 10 ns and 5 ns, so that events of a few nanoseconds at the edges of pd and vddl are
+resolved. The table gives the worst terminal voltage of each mode from the sign-off run, against
+the 1.95 V limit, and marks each figure over it. The per-device table of each run is written to
+``stress_devices.csv`` in its run folder.
+
+The protection was simulated for a 10 us rise of VDDH only. A rise in 1 us exceeds 1.95 V.
 
 .. include:: datasheet_stress.rst
 
 .. figure:: datasheet_stress.png
 
-   Worst thin-oxide terminal voltage by mode with the 1.95 V limit. Stress bench at 3.6 V at
-   tt_27C_3v3, ss_n40C_3v0 and ff_125C_3v6, extracted bantos_core_amp and bantos_ptat with the
-   other blocks as schematics.
+   Worst thin-oxide terminal voltage by mode with the 1.95 V limit. Stress bench at 3.6 V and, for
+   vddl_loss, the vddl-loss bench at 3.0 and 3.3 V, at tt_27C_3v3, ss_n40C_3v0 and ff_125C_3v6,
+   extracted bantos_core_amp and bantos_ptat with the other blocks as schematics.
 
 Verilog-A model
 ---------------
@@ -262,9 +274,9 @@ The following rows are not met in the sign-off run and are listed in ``signoff/p
 
 * The worst terminal voltage (rows ``stress``, ``stress_wake``, ``stress_ramp_pd`` and
   ``stress_vddl_absent``) exceeds 1.95 V at ss_n40C_3v0 in every transient mode, up to 2.003 V at
-  start-up, and at ff_125C_3v6 in wake and ramp_pd (1.956 V). It is met at tt_27C_3v3.
-* The error after trim (row ``trim_error_mc``) exceeds 3.5 C in 6 of the 90 mismatch samples, up
-  to 4.04 C at tt_27C_3v3 in sample 16, always at 125 C.
+  start-up. It is met at tt_27C_3v3 and ff_125C_3v6 in every mode of the stress bench.
+* The error after trim (row ``trim_error_mc``) exceeds 3.5 C in 7 of the 90 mismatch samples, up
+  to 3.92 C at ff_125C_3v6 in sample 27, always at 125 C.
 
 The stretch goals of 2 C after trim over the mismatch samples and of 10 us wake-up are not met
 either (rows ``trim_error_mc_stretch`` and ``wake_stretch``). Two further items stay open in

@@ -76,3 +76,25 @@ cascode xholdcas, drain to source at 14 us during start-up) and 1.956 V at ff_12
 converter's select pair xpsel and xnsel, gate to drain at the power-down edge at 40 us). By mode
 the worst figures are 1.992 V at wake-up, 1.987 V after the ramp in power-down and 1.983 V for the
 loss and return of vddl, all at ss_n40C_3v0. These are the best figures so far.
+
+## Attempt 5: a stress bench that resolves short events, the tail and the latch ties
+
+The stress bench now bounds ngspice's truncation error with trtol 1 and a 10 ns maximum step, and
+adds a transient from a sensor never powered before, ramped with pd high and woken (failure note
+"Short overstress stepped over by the stress bench"). On the circuit of the run above, that bench
+reads 2.052 V at tt_27C_3v3, 2.219 V at ss_n40C_3v0 and 2.001 V at ff_125C_3v6, on the core
+amplifier's tail protection device at the first wake after a power-up in power-down and on the
+converter's latch inputs at the edges of pd. Three changes followed: the trim drivers run from
+vnbias, so that the chain stays closed without vddl (failure note "Trim chain opened by the loss of
+vddl"), a diode from vpcas holds the tail's t2 while the tail is off (failure note "Core amplifier
+tail at the first wake after power-up"), and the latch ties are minimum devices (failure note
+"Latch input drains lifted at the converter's edges").
+
+Sign-off run of the configuration bantos (stress bench at 3.6 V, extracted core, schematic
+blocks): 1.921 V at tt_27C_3v3 and 1.934 V at ff_125C_3v6, so the row is met there, and 2.003 V at
+ss_n40C_3v0. At ss_n40C_3v0 the buffer's hold cascode xholdcas reads 2.003 V drain to source during
+start-up, as in attempt 4, and the core amplifier's input pair 1.962 V drain to source at the wake
+after 30 us of power-down, which the bench at its earlier step did not show and which the change
+of the tail left as it was (1.964 V on the earlier circuit). By mode the worst figures at
+ss_n40C_3v0 are 1.992 V at wake-up, 1.998 V in ramp_pd and 1.982 V in vddl_absent, all on
+xholdcas.
