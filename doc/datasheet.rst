@@ -280,9 +280,10 @@ The following rows are not met in the sign-off run and are listed in ``signoff/p
 
 The stretch goals of 2 C after trim over the mismatch samples and of 10 us wake-up are not met
 either (rows ``trim_error_mc_stretch`` and ``wake_stretch``). Two further items stay open in
-``signoff/pending``. At the crossing of slow transistors with low resistors, 125 C and 3.0 V, which
-lies outside the sign-off corners, the stability bench reaches its operating points only through
-ngspice's transient fallback (see Crossings). The powered-down DC operating point at ss_n40C_3v0
+``signoff/pending``. At two crossings outside the sign-off corners, slow transistors with low
+resistors at 125 C and 3.0 V and fast transistors with low resistors at -40 C and 3.0 V, the
+stability bench reaches its operating points only through ngspice's transient fallback (see
+Crossings). The powered-down DC operating point at ss_n40C_3v0
 and 3.6 V ends with vout at 2.26 V, a level set by the simulator's minimum conductance across the
 junctions on vout, while the transient holds it near 1.3 V. This is the high-impedance
 powered-down output described under Power-down and wake-up.

@@ -20,18 +20,18 @@ and resistor models only. The defaults in the model are those of tt_27C_3v3.
 ==================  ==========  ==========  ===========  ===========
 Parameter           Unit        tt_27C_3v3  ss_n40C_3v0  ff_125C_3v6
 ==================  ==========  ==========  ===========  ===========
-``ptat_gain``       mV/K        6.155       6.1456       6.1675
-``ptat_offset``     mV          -20.109     -17.603      -23.178
-``ptat_curvature``  uV/K^2      0.34577     0.32004      0.38698
-``trim_step``       % per code  0.12448     0.12449      0.12448
-``line_sens``       mV/V        1.4567      1.485        1.4583
-``rout``            Ohm         19.5        21.5         20
-``rout_pd``         MOhm        241.05      247.8        233.04
-``rest_ratio``      of VDDH     0.49356     0.4905       0.49625
+``ptat_gain``       mV/K        6.1559      6.146        6.1687
+``ptat_offset``     mV          -20.247     -17.658      -23.317
+``ptat_curvature``  uV/K^2      0.34701     0.32101      0.39147
+``trim_step``       % per code  0.12448     0.12448      0.12447
+``line_sens``       mV/V        0.91333     0.94         0.86167
+``rout``            Ohm         22.5        20.5         21
+``rout_pd``         MOhm        241         247.8        233.04
+``rest_ratio``      of VDDH     0.49355     0.4905       0.49624
 ``idd_run``         uA          90.618      83.706       101.9
-``idd_run_slope``   uA/V        10.738      9.9151       11.997
-``idd_pd``          uA          2.8362      2.5329       3.2694
-``tau_wake``        us          1.5401      1.8172       1.2662
+``idd_run_slope``   uA/V        10.738      9.915        11.997
+``idd_pd``          uA          2.8363      2.5329       3.2696
+``tau_wake``        us          1.5398      1.8235       1.2678
 ==================  ==========  ==========  ===========  ===========
 
 Made by ``make model-parameters RUN=build/signoff/bantos``.
@@ -50,15 +50,15 @@ every code at the typical corner.
 ===========  ====  ========  ========  ========  ===========
 Corner       Code  -40 C     27 C      125 C     Mean slope
 ===========  ====  ========  ========  ========  ===========
-tt_27C_3v3   0     1.3036 V  1.6817 V  2.2399 V  5.6745 mV/K
-tt_27C_3v3   64    1.4165 V  1.8273 V  2.4338 V  6.1658 mV/K
-tt_27C_3v3   127   1.5276 V  1.9706 V  2.6247 V  6.6493 mV/K
-ss_n40C_3v0  0     1.3038 V  1.6814 V  2.2386 V  5.6651 mV/K
-ss_n40C_3v0  64    1.4167 V  1.8270 V  2.4324 V  6.1556 mV/K
-ss_n40C_3v0  127   1.5278 V  1.9703 V  2.6231 V  6.6383 mV/K
-ff_125C_3v6  0     1.3037 V  1.6824 V  2.2421 V  5.6872 mV/K
-ff_125C_3v6  64    1.4165 V  1.8280 V  2.4361 V  6.1795 mV/K
-ff_125C_3v6  127   1.5276 V  1.9714 V  2.6272 V  6.6641 mV/K
+tt_27C_3v3   0     1.3037 V  1.6819 V  2.2402 V  5.6754 mV/K
+tt_27C_3v3   64    1.4166 V  1.8275 V  2.4341 V  6.1667 mV/K
+tt_27C_3v3   127   1.5277 V  1.9708 V  2.6249 V  6.6503 mV/K
+ss_n40C_3v0  0     1.3039 V  1.6815 V  2.2387 V  5.6655 mV/K
+ss_n40C_3v0  64    1.4167 V  1.8271 V  2.4325 V  6.1560 mV/K
+ss_n40C_3v0  127   1.5278 V  1.9703 V  2.6232 V  6.6387 mV/K
+ff_125C_3v6  0     1.3038 V  1.6826 V  2.2424 V  5.6884 mV/K
+ff_125C_3v6  64    1.4167 V  1.8282 V  2.4365 V  6.1808 mV/K
+ff_125C_3v6  127   1.5278 V  1.9716 V  2.6276 V  6.6655 mV/K
 ===========  ====  ========  ========  ========  ===========
 
 Made by ``make model-transfer RUN=build/signoff/bantos``.
@@ -77,9 +77,9 @@ over the whole range. The plot model_error.png shows the error against temperatu
 ===========  =========  ======================  =====
 Corner       Trim code  Worst error after trim  At
 ===========  =========  ======================  =====
-tt_27C_3v3   52         1.430 C                 125 C
-ss_n40C_3v0  53         1.691 C                 125 C
-ff_125C_3v6  52         1.808 C                 125 C
+tt_27C_3v3   52         1.468 C                 125 C
+ss_n40C_3v0  52         1.203 C                 125 C
+ff_125C_3v6  52         1.868 C                 125 C
 ===========  =========  ======================  =====
 
 Made by ``make model-error RUN=build/signoff/bantos``.

@@ -11,31 +11,31 @@ module bantos(vddh, vddl, vss, pd, trim6, trim5, trim4, trim3, trim2, trim1, tri
     // Defaults are the model bench's fit at tt_27C_3v3 with the extracted core.
 
     // PTAT transfer at code 64 and nominal VDDH: ptat_gain*T + ptat_offset + ptat_curvature*(T - tnom_k)^2
-    parameter real ptat_gain = 6.1550e-3;               // V/K
-    parameter real ptat_offset = -20.109e-3;            // V, the line's value at 0 K
-    parameter real ptat_curvature = 0.34577e-6;         // V/K^2
+    parameter real ptat_gain = 6.1559e-3;               // V/K
+    parameter real ptat_offset = -20.247e-3;            // V, the line's value at 0 K
+    parameter real ptat_curvature = 0.34701e-6;         // V/K^2
     parameter real tnom_k = 300.15 from (0:inf);        // K
 
     // Gain trim: 1 + trim_step*(code - trim_mid), code = trim6..trim0
-    parameter real trim_step = 1.24484e-3;              // per code
+    parameter real trim_step = 1.24479e-3;              // per code
     parameter real trim_mid = 64;
 
     // Supply
     parameter real vddh_nom = 3.3 from (0:inf);         // V
-    parameter real line_sens = 1.4567e-3;               // V/V, output change per volt of VDDH
+    parameter real line_sens = 0.91333e-3;              // V/V, output change per volt of VDDH
 
     // Output
-    parameter real rout = 19.5 from (0:inf);            // Ohm, running
+    parameter real rout = 22.5 from (0:inf);            // Ohm, running
     parameter real rout_pd = 241e6 from (0:inf);        // Ohm, powered down, held only by leakage
-    parameter real rest_ratio = 0.49356 from (0:1);     // powered-down output over VDDH
+    parameter real rest_ratio = 0.49355 from (0:1);     // powered-down output over VDDH
 
     // Supply current
     parameter real idd_run = 90.618e-6 from [0:inf);    // A at vddh_nom
     parameter real idd_run_slope = 10.738e-6;           // A/V
-    parameter real idd_pd = 2.8362e-6 from [0:inf);     // A at vddh_nom, proportional to VDDH
+    parameter real idd_pd = 2.8363e-6 from [0:inf);     // A at vddh_nom, proportional to VDDH
 
     // Wake-up: two equal lags in series
-    parameter real tau_wake = 1.5401e-6 from (0:inf);   // s
+    parameter real tau_wake = 1.5398e-6 from (0:inf);   // s
 
     // Input pins
     parameter real logic_width = 20e-3 from (0:inf);    // V, width of the threshold around vddl/2

@@ -73,3 +73,11 @@ every corner, so 6 of 90 samples are over 3.5 C. The nominal sweeps read 1.43, 1
 before. Whether the worse samples come from new draws or from a larger sensitivity to mismatch in
 the changed blocks was not separated.
 The landing row is met, 1.497 mV at worst (ff_125C_3v6, sample 7).
+
+After the trim drivers moved to vnbias, the core amplifier's tail gained its diode and the
+converter's latch ties were reduced (record "Attempts at the row stress", attempt 5), the sign-off
+run reads 3.92 C at ff_125C_3v6 (sample 27), 3.65 C at ss_n40C_3v0 and 3.58 C at tt_27C_3v3, with
+7 of 90 samples over 3.5 C (13 and 30 at tt, 13 at ss, 13, 26, 27 and 30 at ff), all at 125 C.
+Samples 16 and 19 are now under the limit, so the draws have moved again. The nominal sweeps read
+1.47, 1.68 and 1.91 C, and the landing row is met, 1.337 mV at worst (ff_125C_3v6, sample 2).
+These changes were not aimed at this row, and none of them counts as an attempt at it.
