@@ -43,34 +43,6 @@ option trtol=1
 tran 20n 300u 0 10n
 write stress_tran.raw
 
-* taps against their ratios in each phase, the largest of the three
-let dev_vnbias = abs(v(xdut.vnbias) - 0.5*v(vddh))
-let dev_vpbias = abs(v(xdut.vpbias) - 0.5*v(vddh))
-let dev_vpcas = abs(v(xdut.vpcas) - 0.33*v(vddh))
-let dev_half = (dev_vnbias + dev_vpbias + abs(dev_vnbias - dev_vpbias))/2
-let dev_taps = (dev_half + dev_vpcas + abs(dev_half - dev_vpcas))/2
-meas tran peak_run max dev_taps from=0 to=40u
-meas tran peak_wake max dev_taps from=40u to=110u
-meas tran peak_ramp_pd max dev_taps from=110u to=200u
-meas tran peak_vddl_absent max dev_taps from=200u to=300u
-meas tran peak_vnbias max dev_vnbias
-meas tran peak_vpbias max dev_vpbias
-meas tran peak_vpcas max dev_vpcas
-let peak_all = vecmax(dev_taps)
-
-* peak follower current, the largest of any follower half
-* Each half is a row of equal unit devices, so one unit's current is scaled by the row's count in
-* the divider generator (NMOS halves 6, 3 and 3, PMOS halves 3 and 3).
-let follower_vnup = abs(@m.xdut.xdivider.xvnup0.msky130_fd_pr__nfet_01v8[id])*6
-let follower_vndown = abs(@m.xdut.xdivider.xvndown0.msky130_fd_pr__pfet_01v8[id])*3
-let follower_vpup = abs(@m.xdut.xdivider.xvpup0.msky130_fd_pr__nfet_01v8[id])*3
-let follower_vpdown = abs(@m.xdut.xdivider.xvpdown0.msky130_fd_pr__pfet_01v8[id])*3
-let follower_casup = abs(@m.xdut.xdivider.xcasup0.msky130_fd_pr__nfet_01v8[id])*3
-let peak_vn = (vecmax(follower_vnup) + vecmax(follower_vndown) + abs(vecmax(follower_vnup) - vecmax(follower_vndown)))/2
-let peak_vp = (vecmax(follower_vpup) + vecmax(follower_vpdown) + abs(vecmax(follower_vpup) - vecmax(follower_vpdown)))/2
-let peak_half = (peak_vn + peak_vp + abs(peak_vn - peak_vp))/2
-let peak_follower = (peak_half + vecmax(follower_casup) + abs(peak_half - vecmax(follower_casup)))/2
-
 * operating points at full VDDH, running and powered down
 * Hold VDDH and pd at their DC levels from time zero too, because a transient fallback of op starts
 * from each waveform's first value and would otherwise find VDDH at 0 V.
@@ -97,39 +69,51 @@ alter @vpd[pwl] = [ 0 $pd_level 170u $pd_level 170.001u 0 ]
 tran 20n 200u 110u 10n
 write stress_cold.raw
 
-* taps and followers through the cold run
-let dev_vnbias = abs(v(xdut.vnbias) - 0.5*v(vddh))
-let dev_vpbias = abs(v(xdut.vpbias) - 0.5*v(vddh))
-let dev_vpcas = abs(v(xdut.vpcas) - 0.33*v(vddh))
-let dev_half = (dev_vnbias + dev_vpbias + abs(dev_vnbias - dev_vpbias))/2
-let dev_taps = (dev_half + dev_vpcas + abs(dev_half - dev_vpcas))/2
-let peak_cold = vecmax(dev_taps)
-let follower_vnup = abs(@m.xdut.xdivider.xvnup0.msky130_fd_pr__nfet_01v8[id])*6
-let follower_vndown = abs(@m.xdut.xdivider.xvndown0.msky130_fd_pr__pfet_01v8[id])*3
-let follower_vpup = abs(@m.xdut.xdivider.xvpup0.msky130_fd_pr__nfet_01v8[id])*3
-let follower_vpdown = abs(@m.xdut.xdivider.xvpdown0.msky130_fd_pr__pfet_01v8[id])*3
-let follower_casup = abs(@m.xdut.xdivider.xcasup0.msky130_fd_pr__nfet_01v8[id])*3
-let peak_vn = (vecmax(follower_vnup) + vecmax(follower_vndown) + abs(vecmax(follower_vnup) - vecmax(follower_vndown)))/2
-let peak_vp = (vecmax(follower_vpup) + vecmax(follower_vpdown) + abs(vecmax(follower_vpup) - vecmax(follower_vpdown)))/2
-let peak_half = (peak_vn + peak_vp + abs(peak_vn - peak_vp))/2
-let peak_follower_cold = (peak_half + vecmax(follower_casup) + abs(peak_half - vecmax(follower_casup)))/2
+* taps against their ratios, the largest of the three, and the peak follower current in each run
+* Each follower half is a row of equal unit devices, so one unit's current is scaled by the row's
+* count in the divider generator (NMOS halves 6, 3 and 3, PMOS halves 3 and 3).
+foreach run tran1 tran2
+  setplot $run
+  let dev_vnbias = abs(v(xdut.vnbias) - 0.5*v(vddh))
+  let dev_vpbias = abs(v(xdut.vpbias) - 0.5*v(vddh))
+  let dev_vpcas = abs(v(xdut.vpcas) - 0.33*v(vddh))
+  let dev_half = (dev_vnbias + dev_vpbias + abs(dev_vnbias - dev_vpbias))/2
+  let dev_taps = (dev_half + dev_vpcas + abs(dev_half - dev_vpcas))/2
+  let peak_taps = vecmax(dev_taps)
+  let follower_vnup = abs(@m.xdut.xdivider.xvnup0.msky130_fd_pr__nfet_01v8[id])*6
+  let follower_vndown = abs(@m.xdut.xdivider.xvndown0.msky130_fd_pr__pfet_01v8[id])*3
+  let follower_vpup = abs(@m.xdut.xdivider.xvpup0.msky130_fd_pr__nfet_01v8[id])*3
+  let follower_vpdown = abs(@m.xdut.xdivider.xvpdown0.msky130_fd_pr__pfet_01v8[id])*3
+  let follower_casup = abs(@m.xdut.xdivider.xcasup0.msky130_fd_pr__nfet_01v8[id])*3
+  let peak_vn = (vecmax(follower_vnup) + vecmax(follower_vndown) + abs(vecmax(follower_vnup) - vecmax(follower_vndown)))/2
+  let peak_vp = (vecmax(follower_vpup) + vecmax(follower_vpdown) + abs(vecmax(follower_vpup) - vecmax(follower_vpdown)))/2
+  let peak_half = (peak_vn + peak_vp + abs(peak_vn - peak_vp))/2
+  let peak_follower = (peak_half + vecmax(follower_casup) + abs(peak_half - vecmax(follower_casup)))/2
+end
 
-* tap figures of both runs, the cold power-up counted with the ramp in power-down
-let first = tran1.peak_ramp_pd
-let tap_dev_run_mv = tran1.peak_run*1e3
-let tap_dev_wake_mv = tran1.peak_wake*1e3
-let tap_dev_ramp_pd_mv = (first + peak_cold + abs(first - peak_cold))/2*1e3
-let tap_dev_vddl_absent_mv = tran1.peak_vddl_absent*1e3
-let tap_dev_cold_mv = peak_cold*1e3
-let first = tran1.peak_all
-let tap_dev_mv = (first + peak_cold + abs(first - peak_cold))/2*1e3
-let tap_dev_vnbias_mv = tran1.peak_vnbias*1e3
-let tap_dev_vpbias_mv = tran1.peak_vpbias*1e3
-let tap_dev_vpcas_mv = tran1.peak_vpcas*1e3
+* tap figures in each phase of the first run, the cold power-up counted with the ramp in power-down
+setplot tran1
+meas tran peak_run max dev_taps from=0 to=40u
+meas tran peak_wake max dev_taps from=40u to=110u
+meas tran peak_ramp_pd max dev_taps from=110u to=200u
+meas tran peak_vddl_absent max dev_taps from=200u to=300u
+meas tran peak_vnbias max dev_vnbias
+meas tran peak_vpbias max dev_vpbias
+meas tran peak_vpcas max dev_vpcas
+let cold = tran2.peak_taps
+let tap_dev_run_mv = peak_run*1e3
+let tap_dev_wake_mv = peak_wake*1e3
+let tap_dev_ramp_pd_mv = (peak_ramp_pd + cold + abs(peak_ramp_pd - cold))/2*1e3
+let tap_dev_vddl_absent_mv = peak_vddl_absent*1e3
+let tap_dev_cold_mv = cold*1e3
+let tap_dev_mv = (peak_taps + cold + abs(peak_taps - cold))/2*1e3
+let tap_dev_vnbias_mv = peak_vnbias*1e3
+let tap_dev_vpbias_mv = peak_vpbias*1e3
+let tap_dev_vpcas_mv = peak_vpcas*1e3
 print tap_dev_run_mv tap_dev_wake_mv tap_dev_ramp_pd_mv tap_dev_vddl_absent_mv tap_dev_cold_mv tap_dev_mv
 print tap_dev_vnbias_mv tap_dev_vpbias_mv tap_dev_vpcas_mv
-let first = tran1.peak_follower
-let follower_peak_ua = (first + peak_follower_cold + abs(first - peak_follower_cold))/2*1e6
+let cold = tran2.peak_follower
+let follower_peak_ua = (peak_follower + cold + abs(peak_follower - cold))/2*1e6
 print follower_peak_ua
 .endc
 .end
